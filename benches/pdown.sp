@@ -1,0 +1,19 @@
+Agrilo power-down current from the rail with en held low
+.param band=0
+.param vref_lo_v=0.345 vref_hi_v=0.395 en_on=0
+
+.include $ROOT/benches/rig.inc
+
+.control
+set num_threads=1
+save time i(vrail) v(vlo)
+tran 20p 300n
+
+* Leakage is taken from a transient because a failed operating point falls back to one
+meas tran i_rail avg i(vrail) from=200n to=300n
+meas tran vlo_end find v(vlo) at=300n
+let i_rail_ua = -1e6 * i_rail
+echo "i_rail_ua = $&i_rail_ua"
+rusage totcputime
+.endc
+.end

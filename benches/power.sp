@@ -1,0 +1,24 @@
+Agrilo active power at the band code nearest 2.44 GHz
+.param band=15
+.param vref_lo_v=0.345 vref_hi_v=0.395 en_on=1
+
+.include $ROOT/benches/rig.inc
+
+.control
+set num_threads=1
+save time v(lo_p) v(lo_n) i(vrail)
+tran 2p 285n 0 4p
+
+* Average over 30 ns after a 250 ns wake
+meas tran i_rail avg i(vrail) from=255n to=285n
+meas tran v_rail avg v(rail) from=255n to=285n
+let diff = v(lo_p) - v(lo_n)
+meas tran t_first when diff=0 rise=1 td=255n
+meas tran t_last when diff=0 rise=61 td=255n
+let p_rail_mw = -1e3 * i_rail * v_rail
+let f_lo_ghz = 60 / (t_last - t_first) / 1e9
+echo "p_rail_mw = $&p_rail_mw"
+echo "f_lo_ghz = $&f_lo_ghz"
+rusage totcputime
+.endc
+.end
