@@ -17,10 +17,10 @@ cdecouple vdd_core 0 100p
 * REFERENCES AND CONTROLS
 vref_lo ref_lo_src 0 {vref_lo_v}
 rref_lo ref_lo_src vref_lo 1k
-cref_lo vref_lo 0 2p
+cref_lo vref_lo 0 5p
 vref_hi ref_hi_src 0 {vref_hi_v}
 rref_hi ref_hi_src vref_hi 1k
-cref_hi vref_hi 0 2p
+cref_hi vref_hi 0 5p
 ven en_src 0 pwl(0 0 5n 0 5.05n {vdd*en_on})
 ren en_src en 1k
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})

@@ -1,0 +1,105 @@
+Phase noise estimate at 1 MHz offset, band 31, from .noise of the tank and switches through Leeson
+
+* ngspice has no periodic noise analysis, so pn_1mhz_dbc_hz is an estimate.
+* The tank and bank noise comes from .noise with the pair held off. The carrier
+* comes from a short transient of the running VCO at 0.37 V. The pair adds a
+* noise factor of 2 (gamma near 1 for 0.13 um switches), which is an assumption.
+
+.param vlo=0.37
+
+* RUNNING VCO
+Vrail vdd_src 0 {vdd}
+Rrail vdd_src vdd 0.5
+Vss vss 0 0
+Vlo vlo_src 0 {vlo}
+Rlo vlo_src vlo 0.2
+Vband band 0 {vdd}
+Xtank lo_p lo_n vlo tank
+Xcore lo_p lo_n band band band band band vdd vss vco_core
+Xbuffer lo_p lo_n clk vdd vss lo_buffer
+Cdiv clk 0 10f
+Cnext_p lo_p 0 20f
+Cnext_n lo_n 0 20f
+Vkick kick_src 0 pulse(0 {vdd} 0.2n 50p 50p 150p 100n)
+Rkick kick_src kick 50
+Xkick lo_p kick vss vss sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+
+* QUIET COPY
+* The core supply pin is grounded so that the pair gates sit at 0 V and only
+* the tank, the bank switches and their bias resistors make noise.
+Vquiet quiet 0 0
+Xtank_q qp qn vlo_q tank
+Vlo_q vlo_q 0 {vlo}
+Xcore_q qp qn band band band band band quiet vss vco_core
+Xbuffer_q qp qn clk_q vdd vss lo_buffer
+Cdiv_q clk_q 0 10f
+Cnext_qp qp 0 20f
+Cnext_qn qn 0 20f
+Xkick_q qp vss vss vss sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Iin qn qp dc 0 ac 1
+
+.include $ROOT/spice/tank.spice
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* TANK IMPEDANCE
+ac lin 401 1.8e9 2.8e9
+let z = mag(v(qp) - v(qn))
+let z_peak = vecmax(z)
+let f_res = 0
+meas ac f_res when z=z_peak
+let z_half = z_peak / sqrt(2)
+let f_lo = 0
+let f_hi = 0
+meas ac f_lo when z=z_half rise=1
+meas ac f_hi when z=z_half fall=1
+let q_loaded = f_res / (f_hi - f_lo)
+set f_res_value = "$&f_res"
+
+* TANK NOISE
+noise v(qp, qn) Iin lin 1 $f_res_value $f_res_value 1
+setplot noise1
+let in_sq = inoise_spectrum * inoise_spectrum
+
+* CARRIER
+save v(lo_p) v(lo_n)
+tran 2p 14n 0 2p
+let vd = v(lo_p) - v(lo_n)
+let t_first = 0
+let t_last = 0
+meas tran t_first when vd=0 rise=1 td=8n
+meas tran t_last when vd=0 rise=11 td=8n
+let f_osc = 10 / (t_last - t_first)
+meas tran vd_max max vd from=8n to=14n
+meas tran vd_min min vd from=8n to=14n
+let v_amp = (vd_max - vd_min) / 2
+
+* LEESON
+let k_t = 1.380649e-23 * (273.15 + 27)
+let z_r = ac1.z_peak
+let q_l = ac1.q_loaded
+let p_sig = v_amp * v_amp / (2 * z_r)
+let excess = noise1.in_sq * z_r / (4 * k_t)
+let ratio = ac1.f_res / (2 * q_l * 1e6)
+let pn = 10 * log10(2 * 2 * excess * k_t / p_sig * (1 + ratio * ratio))
+let f_osc_ghz = f_osc / 1e9
+let f_res_ghz = ac1.f_res / 1e9
+let failed = 0
+if t_last <= t_first
+  let failed = failed + 1
+end
+if ac1.f_hi <= ac1.f_lo
+  let failed = failed + 1
+end
+echo "pn_1mhz_dbc_hz = $&pn"
+echo "f_osc_ghz = $&f_osc_ghz"
+echo "f_tank_ghz = $&f_res_ghz"
+echo "v_amp_diff_v = $&v_amp"
+echo "tank_r_ohm = $&z_r"
+echo "q_loaded = $&q_l"
+echo "noise_over_r_thermal = $&excess"
+echo "failed_measures = $&failed"
+.endc
+.end
