@@ -4,15 +4,20 @@ Agrilo loop: wake from reset, then the same transient resumes for the settled re
 
 .include $ROOT/benches/rig.inc
 
+* Trapezoidal integration keeps the tank's amplitude. With reltol 1e-3 and KLU the run
+* takes about a quarter of the CPU time of gear at 1e-4 (DR9), and the LO moves by 0.1 percent.
+* KLU needs the 10 Gohm shunts to find the operating point at -20 C.
+.option method=trap reltol=1e-3 klu rshunt=1e10
+
 .control
 set num_threads=1
 set filetype=binary
-save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_sw) v(xdut.clk_cmp) v(code0) v(code1) v(code2) v(code3) v(code4)
+save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_sw) v(xdut.clk_cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.below) v(xdut.above) v(xdut.pre_en)
 
-* Wake for 250 ns from en, then resume the same transient for the 150 ns record
-stop when time > 255n
-tran 2p 405n 0 4p
-echo "wake run stopped at 255 ns"
+* Wake for 250 ns from en at 5 ns, then resume the same transient for the 150 ns record
+stop when time > 256n
+tran 5p 406n 0 10p
+echo "wake run stopped at 256 ns"
 delete all
 resume
 write loop.raw

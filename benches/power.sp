@@ -4,10 +4,13 @@ Agrilo active power at the band code nearest 2.44 GHz
 
 .include $ROOT/benches/rig.inc
 
+* Same integration settings as the loop bench
+.option method=trap reltol=1e-3 klu rshunt=1e10
+
 .control
 set num_threads=1
 save time v(lo_p) v(lo_n) i(vrail)
-tran 2p 285n 0 4p
+tran 5p 285n 0 10p
 
 * Average over 30 ns after a 250 ns wake
 meas tran i_rail avg i(vrail) from=255n to=285n

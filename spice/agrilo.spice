@@ -7,8 +7,8 @@
 + lo_p lo_n vlo code0 code1 code2 code3 code4
 
 * VCO AND LO BUFFER
-xcore lo_p lo_n band0 band1 band2 band3 band4 vdd vss vco_core
-xbuffer lo_p lo_n clk_lo vdd vss lo_buffer
+xcore lo_p lo_n band0 band1 band2 band3 band4 en vdd vss vco_core
+xbuffer lo_p lo_n clk_lo en vdd vss lo_buffer
 
 * DIVIDER CHAIN
 xdiv2 clk_lo clk_div2 vdd vss tspc_div2
@@ -17,7 +17,7 @@ xdiv8 clk_sw clk_div8 vdd vss tspc_div2
 xdiv16 clk_div8 clk_cmp vdd vss tspc_div2
 
 * CONVERTER
-xconverter vdd vss vlo clk_sw mod0 mod1 mod2 mod3 mod4 converter
+xconverter vdd vss vlo clk_sw code0 code1 code2 code3 code4 converter
 
 * WINDOW COMPARATORS
 xcmp_lo vlo vref_lo clk_cmp inside_lo below vdd vss comparator
@@ -35,16 +35,11 @@ a_in [en rst_n clk_cmp below above] [d_en d_rst_n d_clk d_below d_above] logic_i
 a_logic [d_en d_rst_n d_clk d_below d_above] [d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_pre] dcm_logic
 a_out [d_mod0 d_mod1 d_mod2 d_mod3 d_mod4 d_pre] [raw0 raw1 raw2 raw3 raw4 raw_pre] logic_out
 
-* Output buffers restore rail levels and give the enables real drive
-xbuf0 raw0 mod0 vdd vss logic_buf
-xbuf1 raw1 mod1 vdd vss logic_buf
-xbuf2 raw2 mod2 vdd vss logic_buf
-xbuf3 raw3 mod3 vdd vss logic_buf
-xbuf4 raw4 mod4 vdd vss logic_buf
+* Output buffers restore rail levels and drive both the module enables and the code pins
+xbuf0 raw0 code0 vdd vss logic_buf
+xbuf1 raw1 code1 vdd vss logic_buf
+xbuf2 raw2 code2 vdd vss logic_buf
+xbuf3 raw3 code3 vdd vss logic_buf
+xbuf4 raw4 code4 vdd vss logic_buf
 xbuf_pre raw_pre pre_en vdd vss logic_buf
-xout0 mod0 code0 vdd vss logic_buf
-xout1 mod1 code1 vdd vss logic_buf
-xout2 mod2 code2 vdd vss logic_buf
-xout3 mod3 code3 vdd vss logic_buf
-xout4 mod4 code4 vdd vss logic_buf
 .ends agrilo
