@@ -55,7 +55,7 @@ cqb_f qb_f 0 5f
 
 .control
 set num_threads=1
-save clk vin_r vin_f vref_r q_r q_f vdd_r i(vdd_r) i(vdd_i)
+save clk in_r_src in_f_src vref_r q_r q_f vdd_r i(vdd_r) i(vdd_i)
 
 * RUN 1, TRIP POINTS
 tran 50p 1.85u
@@ -70,8 +70,10 @@ if t_trip_r < 0.1u or t_trip_f < 0.1u
   let t_trip_r = 1u
   let t_trip_f = 1u
 end
-meas tran trip_r find v(vin_r) at=$&t_trip_r
-meas tran trip_f find v(vin_f) at=$&t_trip_f
+* Read the ramp at its source, because the pin carries kickback spikes and the
+* ripple, which is nearly synchronous with the clock, at the decision instant
+meas tran trip_r find v(in_r_src) at=$&t_trip_r
+meas tran trip_f find v(in_f_src) at=$&t_trip_f
 meas tran ref_level avg v(vref_r) from=0.2u to=1.8u
 * Each instance has its own mismatch, so the two trip points are two offset samples
 let offset_mv = (trip_r - ref_level) * 1e3

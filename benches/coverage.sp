@@ -6,6 +6,8 @@ VCO frequency coverage and pushing at both band ends
 Vrail vdd_src 0 {vdd}
 Rrail vdd_src vdd 0.5
 Vss vss 0 0
+Ven en_src 0 {vdd}
+Ren en_src en 1k
 Vlo vlo_src 0 {vlo}
 Vstep vlo_src vlo_step 0
 Rlo vlo_step vlo 0.2
@@ -24,8 +26,8 @@ Vband4 band_src4 0 {vdd}
 
 * VCO
 Xtank lo_p lo_n vlo tank
-Xcore lo_p lo_n band0 band1 band2 band3 band4 vdd vss vco_core
-Xbuffer lo_p lo_n clk vdd vss lo_buffer
+Xcore lo_p lo_n band0 band1 band2 band3 band4 en vdd vss vco_core
+Xbuffer lo_p lo_n clk en vdd vss lo_buffer
 Cdiv clk 0 10f
 Cnext_p lo_p 0 20f
 Cnext_n lo_n 0 20f

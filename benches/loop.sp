@@ -1,6 +1,7 @@
 Agrilo loop: wake from reset, then the same transient resumes for the settled record
 .param band=0
 .param vref_lo_v=0.345 vref_hi_v=0.395 en_on=1
+.param t_off=1u t_on2=2u
 
 .include $ROOT/benches/rig.inc
 

@@ -1,6 +1,7 @@
 Agrilo power-down current from the rail with en held low
 .param band=0
 .param vref_lo_v=0.345 vref_hi_v=0.395 en_on=0
+.param t_off=1u t_on2=2u
 
 .include $ROOT/benches/rig.inc
 

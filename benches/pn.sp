@@ -11,12 +11,14 @@ Phase noise estimate at 1 MHz offset, band 31, from .noise of the tank and switc
 Vrail vdd_src 0 {vdd}
 Rrail vdd_src vdd 0.5
 Vss vss 0 0
+Ven en_src 0 {vdd}
+Ren en_src en 1k
 Vlo vlo_src 0 {vlo}
 Rlo vlo_src vlo 0.2
 Vband band 0 {vdd}
 Xtank lo_p lo_n vlo tank
-Xcore lo_p lo_n band band band band band vdd vss vco_core
-Xbuffer lo_p lo_n clk vdd vss lo_buffer
+Xcore lo_p lo_n band band band band band en vdd vss vco_core
+Xbuffer lo_p lo_n clk en vdd vss lo_buffer
 Cdiv clk 0 10f
 Cnext_p lo_p 0 20f
 Cnext_n lo_n 0 20f
@@ -30,8 +32,8 @@ Xkick lo_p kick vss vss sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Vquiet quiet 0 0
 Xtank_q qp qn vlo_q tank
 Vlo_q vlo_q 0 {vlo}
-Xcore_q qp qn band band band band band quiet vss vco_core
-Xbuffer_q qp qn clk_q vdd vss lo_buffer
+Xcore_q qp qn band band band band band quiet quiet vss vco_core
+Xbuffer_q qp qn clk_q en vdd vss lo_buffer
 Cdiv_q clk_q 0 10f
 Cnext_qp qp 0 20f
 Cnext_qn qn 0 20f

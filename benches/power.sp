@@ -1,6 +1,7 @@
 Agrilo active power at the band code nearest 2.44 GHz
 .param band=15
 .param vref_lo_v=0.345 vref_hi_v=0.395 en_on=1
+.param t_off=1u t_on2=2u
 
 .include $ROOT/benches/rig.inc
 

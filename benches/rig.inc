@@ -21,7 +21,8 @@ cref_lo vref_lo 0 5p
 vref_hi ref_hi_src 0 {vref_hi_v}
 rref_hi ref_hi_src vref_hi 1k
 cref_hi vref_hi 0 5p
-ven en_src 0 pwl(0 0 5n 0 5.05n {vdd*en_on})
+* en rises at 5 ns, and falls from t_off to t_on2 in the rewake bench
+ven en_src 0 pwl(0 0 5n 0 5.05n {vdd*en_on} {t_off} {vdd*en_on} {t_off+50p} 0 {t_on2} 0 {t_on2+50p} {vdd*en_on})
 ren en_src en 1k
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
 rrst rst_src rst_n 1k

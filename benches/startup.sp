@@ -24,16 +24,16 @@ Xcout vlo vss cap_cmim w=100e-6 l=100e-6 m=10
 * VCO AT CODE 31
 Vsense vlo tap 0
 Xtank lo_p lo_n tap tank
-Xcore lo_p lo_n vdd vdd vdd vdd vdd vdd vss vco_core
-Xbuffer lo_p lo_n lo_clk vdd vss lo_buffer
+Xcore lo_p lo_n vdd vdd vdd vdd vdd en vdd vss vco_core
+Xbuffer lo_p lo_n lo_clk en vdd vss lo_buffer
 Cnext_p lo_p 0 20f
 Cnext_n lo_n 0 20f
 
-* DIVIDER STAND-IN
-XPD1 div1 lo_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XND1 div1 lo_clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XPD2 clk div1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XND2 clk div1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* DIVIDER
+* The start-up block sees the converter clock, a quarter of the LO, as in the macro.
+Xdiv2 lo_clk clk_div2 vdd vss tspc_div2
+Xdiv4 clk_div2 clk vdd vss tspc_div2
+Cclk clk 0 20f
 
 Xstart vdd vss vlo vref_lo en pre_en clk lo_p startup
 
@@ -43,7 +43,7 @@ Xstart vdd vss vlo vref_lo en pre_en clk lo_p startup
 
 .control
 set num_threads=1
-save v(lo_p) v(lo_n) v(vlo) v(en) v(vdd) v(xstart.pbias) i(vsense)
+save v(lo_p) v(lo_n) v(vlo) v(en) v(vdd) v(xcore.gate_bias) i(vsense)
 tran 5p 80n 0 5p
 let swing = v(lo_p) - 2 * v(vlo)
 let t_en = 0
@@ -55,7 +55,7 @@ meas tran vlo_peak max v(vlo)
 meas tran drain_peak_p max v(lo_p)
 meas tran drain_peak_n max v(lo_n)
 meas tran vlo_end avg v(vlo) from=70n to=80n
-meas tran bias_v avg v(xstart.pbias) from=70n to=80n
+meas tran bias_v avg v(xcore.gate_bias) from=70n to=80n
 meas tran rail_v avg v(vdd) from=70n to=80n
 meas tran i_vco avg i(vsense) from=70n to=80n
 let tosc = (t_osc - t_en) * 1e9
@@ -68,12 +68,11 @@ end
 if i_vco = 0
   let failed = failed + 1
 end
-let bias_drop = rail_v - bias_v
 echo "t_osc_ns = $&tosc"
 echo "vlo_peak_v = $&vlo_peak"
 echo "drain_peak_v = $&dpk"
 echo "vlo_end_v = $&vlo_end"
-echo "bias_gate_drop_v = $&bias_drop"
+echo "core_bias_v = $&bias_v"
 echo "i_vco_ma = $&i_vco_ma"
 echo "failed_measures = $&failed"
 .endc

@@ -8,14 +8,16 @@ Supply transfer of the VCO at band 31, 10 mV on vlo at about half the carrier
 Vrail vdd_src 0 {vdd}
 Rrail vdd_src vdd 0.5
 Vss vss 0 0
+Ven en_src 0 {vdd}
+Ren en_src en 1k
 Vlo vlo_src 0 sin({vlo} {ripple} {fmod})
 Rlo vlo_src vlo 0.2
 
 * VCO AT CODE 31
 Vband band 0 {vdd}
 Xtank lo_p lo_n vlo tank
-Xcore lo_p lo_n band band band band band vdd vss vco_core
-Xbuffer lo_p lo_n clk vdd vss lo_buffer
+Xcore lo_p lo_n band band band band band en vdd vss vco_core
+Xbuffer lo_p lo_n clk en vdd vss lo_buffer
 Cdiv clk 0 10f
 Cnext_p lo_p 0 20f
 Cnext_n lo_n 0 20f

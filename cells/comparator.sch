@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 980 230 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {same as C1} 1000 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 200 0 0 {name=MPC
 l=0.13u
-w=2.0u
+w=6.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -56,10 +56,10 @@ C {devices/lab_pin.sym} 1260 230 0 0 {name=l9 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l10 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1260 170 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {drives tail and resets} 1270 240 0 0 0.2 0.2 {}
+T {drives tail and resets, 3x core} 1270 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MNC
 l=0.13u
-w=1.0u
+w=3.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 1520 200 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {clock inverter} 1530 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=MPT
 l=0.13u
-w=8.0u
-ng=2
+w=24.0u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -82,11 +82,11 @@ C {devices/lab_pin.sym} 220 450 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 420 0 0 {name=l18 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 220 390 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {tail switch} 230 460 0 0 0.2 0.2 {}
+T {tail switch, 3x core} 230 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 420 0 0 {name=MP1
 l=0.6u
-w=16.0u
-ng=4
+w=48.0u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -95,11 +95,11 @@ C {devices/lab_pin.sym} 480 450 0 0 {name=l21 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 440 420 0 0 {name=l22 sig_type=std_logic lab=vinf}
 C {devices/lab_pin.sym} 480 390 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 480 420 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {input pair, 9.6 um2 for 1 mV sigma} 490 460 0 0 0.2 0.2 {}
+T {input pair, 28.8 um2 for 0.6 mV sigma} 490 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 420 0 0 {name=MP2
 l=0.6u
-w=16.0u
-ng=4
+w=48.0u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 740 420 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {input pair, own instance for mismatch} 750 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 420 0 0 {name=MP3
 l=0.2u
-w=3.0u
+w=9.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -121,10 +121,10 @@ C {devices/lab_pin.sym} 1000 450 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 960 420 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1000 390 0 0 {name=l31 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1000 420 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {latch pmos, above minimum length for matching} 1010 460 0 0 0.2 0.2 {}
+T {latch pmos, 1.8 um2, short for speed} 1010 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 420 0 0 {name=MP4
 l=0.2u
-w=3.0u
+w=9.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -136,8 +136,8 @@ C {devices/lab_pin.sym} 1260 390 0 0 {name=l35 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1260 420 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {latch pmos} 1270 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 420 0 0 {name=MN5
-l=0.25u
-w=2.0u
+l=0.5u
+w=6.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -147,10 +147,10 @@ C {devices/lab_pin.sym} 1520 390 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1480 420 0 0 {name=l38 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1520 450 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 420 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {latch nmos, above minimum length for matching} 1530 460 0 0 0.2 0.2 {}
+T {latch nmos, long so its mismatch counts less} 1530 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MN6
-l=0.25u
-w=2.0u
+l=0.5u
+w=6.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 220 640 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {latch nmos} 230 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 640 0 0 {name=MN7
 l=0.13u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -173,10 +173,10 @@ C {devices/lab_pin.sym} 480 610 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 440 640 0 0 {name=l46 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 480 670 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 640 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {reset, small for low load} 490 680 0 0 0.2 0.2 {}
+T {reset, 3x core} 490 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 640 0 0 {name=MN8
 l=0.13u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 740 640 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {reset} 750 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 640 0 0 {name=MN9
 l=0.13u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1000 640 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {reset} 1010 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 640 0 0 {name=MN10
 l=0.13u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 1520 640 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {isolates latch from SR} 1530 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 860 0 0 {name=MN11
 l=0.13u
-w=0.5u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 220 830 0 0 {name=l65 sig_type=std_logic lab=setb}
 C {devices/lab_pin.sym} 180 860 0 0 {name=l66 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 220 890 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 860 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {isolates latch from SR} 230 900 0 0 0.2 0.2 {}
+T {isolates latch from SR, wider nmos for speed} 230 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 860 0 0 {name=MP12
 l=0.13u
 w=1.0u
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 480 860 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {matches MP11} 490 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 860 0 0 {name=MN12
 l=0.13u
-w=0.5u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -401,3 +401,11 @@ C {devices/capa.sym} 200 1520 0 0 {name=CW8 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 200 1490 0 0 {name=l123 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 200 1550 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {wire estimate 2f} 220 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 460 1520 0 0 {name=C3 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 1490 0 0 {name=l125 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 460 1550 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {30 fF lengthens integration, more gain before the latch} 480 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1520 0 0 {name=C4 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1490 0 0 {name=l127 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 720 1550 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {same as C3} 740 1560 0 0 0.2 0.2 {}

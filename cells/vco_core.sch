@@ -18,6 +18,8 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p_band3 lab=band3}
 C {devices/lab_pin.sym} -400 -300 0 1 {name=l_band3 sig_type=std_logic lab=band3}
 C {devices/ipin.sym} -400 -280 0 0 {name=p_band4 lab=band4}
 C {devices/lab_pin.sym} -400 -280 0 1 {name=l_band4 sig_type=std_logic lab=band4}
+C {devices/ipin.sym} -400 -270 0 0 {name=p_en lab=en}
+C {devices/lab_pin.sym} -400 -270 0 1 {name=l_en sig_type=std_logic lab=en}
 C {devices/iopin.sym} -400 -260 0 0 {name=p_vdd lab=vdd}
 C {devices/lab_pin.sym} -400 -260 0 1 {name=l_vdd sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p_vss lab=vss}
@@ -42,34 +44,32 @@ C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CC2 model=cap_cmim w=36e-6 l=36e-
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l3_c0 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l3_c1 sig_type=std_logic lab=gate_n}
 T {gate coupling, matches CC1} 1190 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RG1 model=rppd w=0.5e-6 l=10e-6 m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RG1 model=rppd w=0.5e-6 l=1.2e-6 m=1 b=0 body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -330 0 1 {name=l4_p sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l4_m sig_type=std_logic lab=gate_bias}
-T {5k, recovers the bias in 10 ns} 1490 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -140 0 0 {name=RG2 model=rppd w=0.5e-6 l=10e-6 m=1 b=0 body=vss spiceprefix=X}
+T {gate feed, about 2 ns with the gate node cap} 1490 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -140 0 0 {name=RG2 model=rppd w=0.5e-6 l=1.2e-6 m=1 b=0 body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 200 -170 0 1 {name=l5_p sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 200 -110 0 1 {name=l5_m sig_type=std_logic lab=gate_bias}
-T {5k, matches RG1} 290 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -140 0 0 {name=MB1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -170 0 1 {name=l6_s sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 -140 0 1 {name=l6_g sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 -110 0 1 {name=l6_d sig_type=std_logic lab=gate_bias}
-C {devices/lab_pin.sym} 520 -140 0 0 {name=l6_b sig_type=std_logic lab=vdd}
-T {about 1.5 uA from the rail} 590 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -140 0 0 {name=MB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches RG1} 290 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -140 0 0 {name=RB model=rppd w=1e-6 l=6e-6 m=1 b=0 body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 500 -170 0 1 {name=l6_p sig_type=std_logic lab=bias_top}
+C {devices/lab_pin.sym} 500 -110 0 1 {name=l6_m sig_type=std_logic lab=gate_bias}
+T {sets the diode current, a few hundred uA for a fast start} 590 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -140 0 0 {name=MB2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l7_d sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 780 -140 0 1 {name=l7_g sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 820 -110 0 1 {name=l7_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -140 0 0 {name=l7_b sig_type=std_logic lab=vss}
-T {diode at pair L, 1:3333 mirror sets idle load near 9 mA} 890 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -140 0 0 {name=CG model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+T {diode at pair L, gate bias near the threshold} 890 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -140 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l8_c0 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 1100 -110 0 1 {name=l8_c1 sig_type=std_logic lab=vss}
-T {10 pF, holds the bias when vlo ramps} 1190 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -140 0 0 {name=C1 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+T {decap, quiet at 2 f0} 1190 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -140 0 0 {name=C1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -170 0 1 {name=l9_c0 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1400 -110 0 1 {name=l9_c1 sig_type=std_logic lab=lo_n}
-T {fixed tank cap, sets code 0 at 2.64 GHz} 1490 -160 0 0 0.2 0.2 {}
+T {fixed tank cap, sets the band position} 1490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 20 0 0 {name=CA0 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -10 0 1 {name=l10_c0 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 200 50 0 1 {name=l10_c1 sig_type=std_logic lab=sw_p0}
@@ -248,3 +248,27 @@ C {devices/capa.sym} 500 1140 0 0 {name=CW2 value=30f m=1}
 C {devices/lab_pin.sym} 500 1110 0 1 {name=l46_p sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 500 1170 0 1 {name=l46_m sig_type=std_logic lab=vss}
 T {wire estimate, tank bus} 590 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1270 0 1 {name=l47_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 1300 0 1 {name=l47_g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 820 1330 0 1 {name=l47_d sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l47_b sig_type=std_logic lab=vdd}
+T {enable inverse} 890 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1270 0 1 {name=l48_d sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1080 1300 0 1 {name=l48_g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1120 1330 0 1 {name=l48_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 1300 0 0 {name=l48_b sig_type=std_logic lab=vss}
+T {enable inverse} 1190 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1270 0 1 {name=l49_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 1300 0 1 {name=l49_g sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 220 1330 0 1 {name=l49_d sig_type=std_logic lab=bias_top}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l49_b sig_type=std_logic lab=vdd}
+T {bias switch, off in power-down} 290 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1300 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1270 0 1 {name=l50_d sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} 480 1300 0 1 {name=l50_g sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 520 1330 0 1 {name=l50_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 1300 0 0 {name=l50_b sig_type=std_logic lab=vss}
+T {holds the pair off in power-down} 590 1280 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ module dcm_ctrl #(
     parameter int unsigned MIN_CODE   = 1,
     parameter int unsigned QUIET_RUNS = 4      // decisions without below before the precharge is released
 ) (
-    input  logic       clk,       // comparator clock, LO/16
+    input  logic       clk,       // comparator clock, LO/16, decisions on its rising edge
     input  logic       rst_n,
     input  logic       en,
     input  logic       below,     // filtered vlo under vref_lo at the last decision
@@ -16,39 +16,34 @@ module dcm_ctrl #(
 );
 
     logic       acquiring;
-    logic       settle_skip;
     logic [2:0] quiet_count;
 
     // Both en low and rst_n low reload the start state. The clock stops with the LO
     // while en is low, so en acts asynchronously and every wake starts like the first.
     wire clear_n = rst_n & en;
 
+    // The comparators decide on the rising edge and hold their result in a latch, so the
+    // counter takes it on the falling edge, half a period later rather than a whole one.
+    // Acquisition after a wake steps a whole LSB at every clock while below the window.
+    // Tracking then steps half an LSB, which settles within one clock period.
+
     // ACQUISITION AND TRACKING
-    always_ff @(posedge clk or negedge clear_n) begin
+    always_ff @(negedge clk or negedge clear_n) begin
         if (!clear_n) begin
-            code        <= 5'(START_CODE);
-            acquiring   <= 1'b1;
-            settle_skip <= 1'b0;
+            code      <= 5'(START_CODE);
+            acquiring <= 1'b1;
         end else if (acquiring) begin
-            if (below) begin
-                code <= (code > 5'(MAX_CODE - 2)) ? 5'(MAX_CODE) : code + 5'd2;
-            end else begin
-                acquiring   <= 1'b0;
-                settle_skip <= 1'b1;
-            end
-        end else if (settle_skip) begin
-            settle_skip <= 1'b0;
+            if (below) code <= (code > 5'(MAX_CODE - 2)) ? 5'(MAX_CODE) : code + 5'd2;
+            else acquiring <= 1'b0;
         end else if (below && code < 5'(MAX_CODE)) begin
-            code        <= code + 5'd1;
-            settle_skip <= 1'b1;
+            code <= code + 5'd1;
         end else if (above && !below && code > 5'(MIN_CODE)) begin
-            code        <= code - 5'd1;
-            settle_skip <= 1'b1;
+            code <= code - 5'd1;
         end
     end
 
     // PRECHARGE RELEASE
-    always_ff @(posedge clk or negedge clear_n) begin
+    always_ff @(negedge clk or negedge clear_n) begin
         if (!clear_n) begin
             quiet_count <= '0;
             pre_en      <= 1'b1;

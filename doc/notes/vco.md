@@ -104,3 +104,150 @@ The AM part dominates. A swing that followed `vlo` one to one would give 2.7 per
 - The core bias now draws about 1.5 uA from the rail at all times, because the core has no enable. This counts against the power-down budget.
 - The 0.15/0.13 um bias diode mismatches badly (sigma of a few tens of mV), and the idle load follows it.
 - The precharge overshoots at typical and fast_cold, and more so from a preset `vlo`. See the table above.
+
+## Core gate bias with enable
+
+We confirmed that the old mirror bias caused the slow `vlo` creep. In a 400 ns run of the old `startup` bench (typical, schematic) the gate bias was pushed from 0.55 V at 20 ns to 0.582 V at 50 ns by the start-up transient, then fell back to 0.577, 0.564 and 0.547 V at 100, 200 and 400 ns. The VCO current fell from 7.5 to 6.3 mA over the same time. The 10 pF node was fed by about 1.5 uA, so its time constant was a few hundred ns.
+
+The core now has an `en` input. Port order is `vco_core lo_p lo_n band0 band1 band2 band3 band4 en vdd vss`.
+
+| device | size | role |
+|---|---|---|
+| MPI, MNI | 0.6 / 0.3 um | `en_b` |
+| MSW | PMOS 16 um, ng 2 | bias supply switch, also carries the start boost |
+| RB | rppd 0.5 x 34 um | about 40 uA into the diode |
+| MB2 | NMOS 5 / 0.13 um | diode at the pair length |
+| MBST | PMOS 12 / 0.13 um | start boost, on while the bias is under the sense threshold |
+| MCN, MCP | NMOS 0.3 / 2 um, PMOS 0.15 / 2 um (gate at vss) | sense stage |
+| MBP, MBN | 0.3 / 0.3 um | boost drive |
+| MPD | NMOS 1 um | holds the gates at 0 V in power-down |
+| CG | 20 x 20 um cap_cmim | bias decoupling |
+| RG1, RG2 | rppd 0.5 x 2.5 um (about 1.3 kohm) | gate feed |
+
+Each gate node carries about 3 pF (1.9 pF coupling plus the pair gate), so the bias has to deliver about 3 pC at enable. A resistor and diode alone take 50 ns or more at the 1.0 V rail. The boost charges the node in a few ns and turns off at the sense threshold. At typical and fast_cold the sense threshold sits above the diode point, so the boost stays slightly on and sets the bias.
+
+| figure | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| gate bias, DC (V) | 0.554 | 0.551 | 0.497 | 0.529 |
+| bias current from the rail, DC (uA) | 83 | 25 | 27 | 91 |
+| idle pair load at `vlo` 0.33 V, DC (mA) | 15.7 | 5.0 | 5.5 | 16.9 |
+| bias error 20 ns after `en` (mV) | -19 | +16 | -15 | +7 |
+| swing ratio, peak differential over `vlo`, 0.33 V | 2.57 | 2.26 | 2.21 | 2.61 |
+| swing ratio at 0.37 V | 2.58 | 2.32 | 2.26 | 2.62 |
+
+The DC rows come from a scratch operating-point deck and the others from a scratch transient deck (core, tank, buffer and kick, `vlo` from a source, `en` at 2 ns, kick at 40 ns, +40 mV step on `vlo` at 70 ns). All are schematic. The bias error is taken against the mean over 100 to 110 ns. With `en` low the core draws 0.8 nA at typical and 62 nA at fast_cold and 85 C.
+
+Coverage bench, schematic, with the new bias:
+
+| corner, `vlo` | f_low_ghz | f_high_ghz | pushing_mhz_per_v |
+|---|---|---|---|
+| typical, 0.33 | 2.269 | 2.683 | 130 |
+| typical, 0.41 | 2.275 | 2.692 | 100 |
+| slow_cold, 0.33 | 2.173 | 2.605 | 94 |
+| slow_cold, 0.41 | 2.178 | 2.612 | 86 |
+| slow_hot, 0.33 | 2.176 | 2.611 | 85 |
+| slow_hot, 0.41 | 2.180 | 2.617 | 78 |
+| fast_cold, 0.33 | 2.358 | 2.763 | 148 |
+| fast_cold, 0.41 | 2.365 | 2.774 | 119 |
+
+Coverage misses at fast_cold and 0.41 V, where code 31 is 4.9 MHz above 2.36 GHz. Pushing is now under 150 MHz/V at every corner.
+
+## Start-up cell, third cut
+
+The cell now has 26 MOS devices in place of 67.
+
+- The detector tail is a PMOS (4 / 0.5 um) switched by `en_b`, so the separate bias branch is gone. The input pair is 2 and 3.2 um at 0.25 um, which puts the trip near 0.30 to 0.32 V at typical.
+- MUP pulls `det_out` high while `en` is low, so the idle state is "not below". The precharge stays off until the detector has settled.
+- The precharge gate is a single NAND of `below` and `pre_en` with 8 um devices driving MPRE directly.
+- The kick is a NAND of `det_out` and a timer node, buffered onto MKICK. The timer charges through a weak PMOS, is discharged by `clk` edges through a 10 fF and 10 kohm differentiator, and is reset by the kick itself, which sets the pulse width.
+
+Start-up bench, typical, `vlo` from 0, schematic: `vlo_peak_v` 0.354, `t_osc_ns` 9.06, `drain_peak_v` 0.843, `i_vco_ma` 12.0 at `vlo_end_v` 0.237. The t_osc figure is a false trigger. The VCO does not keep oscillating, because the pair's idle load (12 to 16 mA near 0.3 V with the new bias) pulls `vlo` down by about 80 mV/ns once the precharge turns off, and the kicks land while `vlo` falls. The first precharge ramp still overshoots the trip by about 40 mV because the detector takes about 0.7 ns at 0.12 V/ns. The other corners and the presets were not run.
+
+## Failures met, bias and start-up rework
+
+- **Resistor and diode only.** 40 uA through 17 kohm left the bias at 0.26 V 20 ns after `en` (typical), because the gate nodes need about 3 pC. A PMOS wired as a diode in parallel helped at 1.2 V but not at the 1.0 V rail.
+- **NMOS follower boost.** At slow_cold it stops near 0.4 V for lack of gate drive, so the start stayed slow.
+- **Sense stage with a PMOS load on the bias.** The load PMOS lost its gate drive at 1.0 V, so the sense threshold fell to about 0.25 V and the boost never acted at slow corners. The load PMOS gate now goes to vss.
+- **Boost through a 2 um switch.** The switch dropped `bias_top` to 0.69 V, which starved the boost. MSW is now 16 um.
+- **Wider sense device (0.6 um).** The bias undershot and recovered slowly, and the swing ratio fell to 2.40 at typical. We kept 0.3 um.
+- **Level-sensitive clock reset.** A static `clk` held the timer low, so no kick could fire before the divider ran. The clock now reaches MDC through a differentiator.
+- **Detector ratio 2.5.** The trip fell to about 0.25 V and the kicked tank decayed. We went back to 1.6.
+
+## Open items, bias and start-up rework
+
+- With the boost the idle load at typical and fast_cold is 16 to 17 mA at 0.33 V (it was 9 mA). As a result, start-up at typical fails in the `startup` bench. The next step is a lower sense threshold (between 0.3 and 0.6 um for MCN) or a larger diode, checked against the swing ratio at slow corners.
+- The swing ratio is 2.2 to 2.3 at slow_cold and slow_hot. No bias we tried reaches 2.5 there. At slow_cold the pair is weak near the crossing, which limits it.
+- Coverage at fast_cold and 0.41 V misses by 4.9 MHz.
+- The precharge peak still exceeds `vref_lo` less 15 mV (0.354 V at typical).
+
+## Core bias and start-up, third pass
+
+### Core gate bias
+
+The boost and sense stage is gone. The gate bias is now a plain mirror that is fast because it runs at a few hundred uA: RB (rppd 1 x 6 um, about 1.6 kohm) from the switched rail into MB2 (NMOS 10 um, ng 2, at the pair length), with RG1 and RG2 cut to 0.5 x 1.2 um (about 0.6 kohm). MSW is now 4 um because it no longer carries a boost. The core has 22 MOS devices (it had 27).
+
+| figure, schematic, scratch deck `build/scratch/g/bias.sp` | typical | slow_cold |
+|---|---|---|
+| gate bias in oscillation (V) | 0.603 | 0.622 |
+| gate bias error 10 ns after `en` (mV) | -41 | -158 |
+| gate bias error 20 ns after `en` (mV) | +10 | -23 |
+| swing ratio at `vlo` 0.37 V | 2.66 | 2.54 |
+| swing ratio at `vlo` 0.41 V | 2.67 | 2.54 |
+| VCO current at 0.37 V, oscillating (mA) | 8.9 | 7.6 |
+| rail current with `en` high, core bias and lo_buffer (uA) | 562 | 366 |
+| rail current with `en` low, core and lo_buffer (nA) | 1.2 | 0.03 |
+
+The deck holds `vlo` from a source, raises `en` at 2 ns, kicks at 40 ns and steps `vlo` by 40 mV at 70 ns. The swing ratio is the peak differential over the mean `vlo` in 60 to 70 ns and 100 to 110 ns. The higher bias buys the swing ratio at slow_cold, but it costs about 2 mA of VCO current at typical and about 0.4 mA of bias current, which counts against the 10 mW active power row. slow_hot and fast_cold were not run on this deck, and the power-down current at fast_cold and 85 C was not run.
+
+### Start-up
+
+The kick no longer fires while the VCO runs. In the second pass the timer was charged faster than the clock edges emptied it, so kicks landed on a running tank and each pulled about 20 mA from `vlo`. MDC is now 4 um, CDC is 5 x 5 um and RDC is back at 10 kohm, so that each edge of the slow (about 150 ps) converter clock holds MDC on for about 0.5 ns and empties the timer. MTC is 0.15 / 1.5 um, so the timer arms about 10 ns after `en` or after the last clock edge. MDK is 1 um, which keeps the kick short.
+
+The detector input pair is now MA (8 um, one finger) against MR (24 um in three 8 um fingers), both at 0.25 um, on a 2 / 0.5 um tail. The inverter after it is skewed low (PMOS 0.3 um, NMOS 1 um), because `det_out` tops out near 0.8 V and a balanced inverter switched only at the very top of that range. The DC trip (`pre_gate` at half the rail, scratch deck `build/scratch/g/det.sp`) is 0.233 V at typical and 0.280 V at slow_cold. The start-up bench now divides the LO by four through two `tspc_div2` stages, so that the timer sees the converter clock as in the macro.
+
+Start-up bench, schematic, `vlo` from 0:
+
+| figure | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| t_osc_ns | 9.55 | 16.6 | 16.0 | 7.26 |
+| vlo_peak_v | 0.333 | 0.365 | 0.333 | 0.336 |
+| drain_peak_v | 0.781 | 0.864 | 0.779 | 0.809 |
+| vlo_end_v (70 to 80 ns) | 0.222 | 0.261 | 0.233 | 0.218 |
+| i_vco_ma (70 to 80 ns) | 11.7 | 6.27 | 6.78 | 13.8 |
+
+From a preset `vlo` (`--at vlo_init`, `en` at 0.1 ns):
+
+| preset | corner | t_osc_ns | vlo_peak_v | drain_peak_v |
+|---|---|---|---|---|
+| 0.2 V | typical | 12.4 | 0.359 | 0.785 |
+| 0.2 V | slow_cold | 16.6 | 0.366 | 0.863 |
+| 0.3 V | typical | 13.6 | 0.309 | 0.774 |
+| 0.3 V | slow_cold | 16.6 | 0.367 | 0.863 |
+
+The VCO now starts and keeps running at every corner, with t_osc under 17 ns and the drain peak under 0.87 V. The precharge rule is still broken at slow_cold by about 35 mV, and at typical from a 0.2 V preset. The detector is the limit. With 20 to 60 uA in the tail, `det_out` lags the ramp by 50 to 70 mV of `vlo`, and the NAND and MPRE add about 0.5 ns at the 1.0 V rail. More tail current makes it faster but moves the trip, because the pair then leaves weak inversion and the width ratio offset grows with the current, which follows the rail. With a 4 / 0.5 um tail and a ratio of 2 the typical trip fell to 0.20 V while slow_cold still peaked at 0.362 V. A tail current that does not follow the rail, or a precharge that steps down to a weaker leg near the trip, is the next thing to try.
+
+Without the converter, the precharge cycles around the trip and `vlo` sits near 0.22 to 0.26 V at the end of the run, where the running VCO draws 6 to 14 mA.
+
+## Failures met, third pass
+
+- **Kicks on a running tank.** The differentiated clock reached only 0.55 V at MDC (0.5 um), and the timer crept up by about 20 mV/ns between edges, so the kick fired every 20 to 25 ns while the VCO ran. Fixed by the larger MDC, CDC and RDC above.
+- **Weaker precharge (80 ohm).** With the bias settled, the idle pair sinks 10 to 12 mA at any `vlo` above about 0.06 V, so an 80 ohm precharge stalled and `vlo` fell to 0.06 V. We went back to 40 ohm.
+- **Single wide finger.** MR as one 24 um finger carried six times less current than MA (8 um) at 45 mV more gate drive, in a two-device check deck at typical. The same device as three 8 um fingers behaved as expected. This is probably why the weak-inversion pair of the second pass did not switch. Wide devices here should be drawn with fingers of about 8 um or less.
+- **Starved tail.** A 1 / 2 um tail (about 8 uA) gave the right DC trip but a peak of 0.389 V at typical, because `det_out` slewed at about 0.3 V/ns.
+
+### Coverage
+
+C1 is now 27 x 27 um (it was 26.5 um), which moves code 31 down by about 17 MHz at fast_cold and code 0 down by about 28 MHz at slow_cold. The CA4 and CB4 lines are unchanged. Coverage bench, schematic:
+
+| corner, `vlo` | f_low_ghz | f_high_ghz | pushing_mhz_per_v | C1 |
+|---|---|---|---|---|
+| fast_cold, 0.41 | 2.347 | 2.735 | 132 | 27 um |
+| slow_cold, 0.33 | 2.170 | 2.572 | 100 | 27 um |
+| typical, 0.33 | 2.269 | 2.673 | 141 | 26.5 um |
+| typical, 0.41 | 2.276 | 2.684 | 112 | 26.5 um |
+| slow_hot, 0.33 | 2.189 | 2.605 | 104 | 26.5 um |
+| slow_hot, 0.41 | 2.193 | 2.613 | 84 | 26.5 um |
+| slow_cold, 0.41 | 2.191 | 2.608 | 89 | 26.5 um |
+| fast_cold, 0.33 | 2.355 | 2.750 | 151 | 26.5 um |
+
+The rows with 26.5 um were run before the change and were not repeated. With the new bias, pushing at fast_cold and 0.33 V is 151 MHz/V, just over the 150 MHz/V budget.
