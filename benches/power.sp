@@ -1,5 +1,5 @@
 Agrilo active power at the band code nearest 2.44 GHz
-.param band=15
+.param band=16
 .param vref_lo_v=0.345 vref_hi_v=0.395 en_on=1
 .param t_off=1u t_on2=2u
 

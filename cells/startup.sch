@@ -62,14 +62,14 @@ C {devices/lab_pin.sym} 480 -140 0 1 {name=l6_g sig_type=std_logic lab=det_a}
 C {devices/lab_pin.sym} 520 -110 0 1 {name=l6_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -140 0 0 {name=l6_b sig_type=std_logic lab=vss}
 T {mirror load} 590 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -140 0 0 {name=MUP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -140 0 0 {name=MUP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l7_s sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 -140 0 1 {name=l7_g sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 820 -110 0 1 {name=l7_d sig_type=std_logic lab=det_out}
+C {devices/lab_pin.sym} 780 -140 0 1 {name=l7_g sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 820 -110 0 1 {name=l7_d sig_type=std_logic lab=below_mid}
 C {devices/lab_pin.sym} 820 -140 0 0 {name=l7_b sig_type=std_logic lab=vdd}
-T {idles at not below, so no precharge at en} 890 -160 0 0 0.2 0.2 {}
+T {NOR with en_b, so below idles low and no precharge flows at en. Pulling det_out up in place of this drew 67 uA at ff and 85 C through MR, MA and ML1.} 890 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -140 0 0 {name=MPD1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -170 0 1 {name=l8_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l8_s sig_type=std_logic lab=below_mid}
 C {devices/lab_pin.sym} 1080 -140 0 1 {name=l8_g sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1120 -110 0 1 {name=l8_d sig_type=std_logic lab=below}
 C {devices/lab_pin.sym} 1120 -140 0 0 {name=l8_b sig_type=std_logic lab=vdd}
@@ -80,6 +80,12 @@ C {devices/lab_pin.sym} 1380 -140 0 1 {name=l9_g sig_type=std_logic lab=det_out}
 C {devices/lab_pin.sym} 1420 -110 0 1 {name=l9_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -140 0 0 {name=l9_b sig_type=std_logic lab=vss}
 T {skewed low, det_out tops out near 0.8 V} 1490 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -140 0 0 {name=MND2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l9b_d sig_type=std_logic lab=below}
+C {devices/lab_pin.sym} 1680 -140 0 1 {name=l9b_g sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1720 -110 0 1 {name=l9b_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 -140 0 0 {name=l9b_b sig_type=std_logic lab=vss}
+T {holds below low while disabled} 1790 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 0 0 {name=MPG_0 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -10 0 1 {name=l10_s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 20 0 1 {name=l10_g sig_type=std_logic lab=below}

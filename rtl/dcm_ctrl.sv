@@ -15,7 +15,6 @@ module dcm_ctrl #(
     output logic       pre_en
 );
 
-    logic       acquiring;
     logic [2:0] quiet_count;
 
     // Both en low and rst_n low reload the start state. The clock stops with the LO
@@ -24,17 +23,15 @@ module dcm_ctrl #(
 
     // The comparators decide on the rising edge and hold their result in a latch, so the
     // counter takes it on the falling edge, half a period later rather than a whole one.
-    // Acquisition after a wake steps a whole LSB at every clock while below the window.
-    // Tracking then steps half an LSB, which settles within one clock period.
+    // While the precharge is still armed after a wake, a decision below the window steps a
+    // whole LSB. Afterwards every step is half an LSB, which settles within one clock period.
 
     // ACQUISITION AND TRACKING
     always_ff @(negedge clk or negedge clear_n) begin
         if (!clear_n) begin
-            code      <= 5'(START_CODE);
-            acquiring <= 1'b1;
-        end else if (acquiring) begin
-            if (below) code <= (code > 5'(MAX_CODE - 2)) ? 5'(MAX_CODE) : code + 5'd2;
-            else acquiring <= 1'b0;
+            code <= 5'(START_CODE);
+        end else if (below && pre_en) begin
+            code <= (code > 5'(MAX_CODE - 2)) ? 5'(MAX_CODE) : code + 5'd2;
         end else if (below && code < 5'(MAX_CODE)) begin
             code <= code + 5'd1;
         end else if (above && !below && code > 5'(MIN_CODE)) begin
