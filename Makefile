@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl test loop plots clean
+.PHONY: all netlist rtl test loop clean
 
 all: netlist rtl
 
@@ -17,12 +17,16 @@ build/rtl/dcm_ctrl.vvp: rtl/dcm_ctrl_cosim.sv rtl/dcm_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-test:
+build/python.stamp: requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+test: build/python.stamp
 	python3 -m pytest -q tests
 
 # Main job: the loop bench at the typical corner, its figures and the supply and LO plots
-loop: all
-	signoff sim signoff/agrilo.toml loop --corner typical
+loop: all build/python.stamp
+	signoff sim signoff/agrilo.toml loop --corner typical --samples 0
 	python3 -m measure.plot_loop build/signoff/agrilo.sim.loop/spec/loop doc/plots
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder

@@ -75,7 +75,8 @@ list.
      - A loop run was estimated at 8 to 23 CPU-minutes, which would overrun the CI budget.
      - serious
      - The loop run is timed first. Driver stages are single instances with ``ng`` and
-       ``m``, and only the needed nodes are saved.
+       ``m``, only the needed nodes are saved, and the loop bench integrates with the
+       trapezoidal rule at reltol 1e-3 with KLU.
      - CPU time of each loop run, in the README
    * - DR10
      - A band change while running moves ``vlo`` out of the window for 26 to 39 ns.
@@ -88,14 +89,15 @@ list.
      - serious
      - ``en`` low loads the start code, re-arms the precharge and clears the decision count
        asynchronously in the logic, so every wake behaves like the first.
-     - pending, a second wake without reset in the loop bench
+     - rewake bench, rows ``rewake_wakeup``, ``rewake_start_code`` and ``rewake_drain_peak`` at
+       slow_hot and fast_cold
    * - R2
      - The step from code 2 to code 3 is about 57 mV at 1.2 V, so a band between the ends can
        find no code inside the window and toggle.
      - serious
      - A fifth converter module of half an LSB, run in antiphase like the others. The code
        is 5 bits in half-LSB units and the start code is 6. The counter steps a whole LSB
-       during acquisition and a half LSB afterwards.
+       while the precharge is armed after a wake and a half LSB afterwards.
      - pending, a sweep of all 32 band codes at fast_cold with comparator offsets
    * - R3
      - Frequency coverage is judged on the schematic while the specification asks for the
