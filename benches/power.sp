@@ -1,5 +1,5 @@
 Agrilo active power at the band code nearest 2.44 GHz
-.param band=16
+.param band=13
 .param vref_lo_v=0.345 vref_hi_v=0.395 en_on=1
 .param t_off=1u t_on2=2u
 
@@ -10,7 +10,7 @@ Agrilo active power at the band code nearest 2.44 GHz
 
 .control
 set num_threads=1
-save time v(lo_p) v(lo_n) i(vrail)
+save time v(lo_p) v(lo_n) v(rail) i(vrail)
 tran 5p 285n 0 10p
 
 * Average over 30 ns after a 250 ns wake
