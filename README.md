@@ -54,7 +54,7 @@ are not met stand in `signoff/pending` with their figures.
 | drain_peak | at most 1.32 V | 1.232 V | fast_cold, band 0 | loop | met |
 | function_typical | 1 | 1 | typical, both bands | loop | met |
 | function | 1 | 0 | slow_cold and slow_hot | loop | not met |
-| active_power | at most 10 mW | see below | typical | power | see below |
+| active_power | at most 10 mW | 8.74 mW | typical, band 13 (LO 2.446 GHz) | power | met (see below) |
 | powerdown_current | at most 20 uA | 3.95 uA | fast_cold at 85 C | pdown | met |
 | rewake_wakeup (project row) | at most 200 ns | 150 ns | fast_cold, band 0 | rewake | met |
 | rewake_start_code (project row) | 6 | 6 | slow_hot and fast_cold | rewake | met |
@@ -82,6 +82,10 @@ amplitude at 2 f_sw (10 mV peak to peak), as the plan assumed, and the converter
 that today. The bench splits AM and PM with a single-bin DFT inside ngspice, which has not been
 checked against a synthetic carrier, so its FM figure (849 MHz/V) is not trusted yet. At the slow corners the LO swing stays under 2.5 times vlo, which the function row
 asks for. Both are open in `signoff/pending`.
+
+The power bench failed to measure in that CI run (it read the rail voltage from a node that it had
+not saved). After that was mended, `signoff sim signoff/agrilo.toml power --corner typical` gave
+8.74 mW at band 13, where the LO runs at 2.446 GHz (schematic), in 9.8 CPU-minutes.
 
 ![vlo during the wake at typical](doc/plots/loop_vlo.png)
 ![LO frequency during the wake at typical](doc/plots/loop_lo.png)
