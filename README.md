@@ -5,7 +5,7 @@ A tail-less Class-D VCO runs from its own switched-capacitor converter, which it
 a TSPC divider. The converter regulates the LO supply `vlo` by digital capacitance modulation
 (DCM): two clocked comparators hold `vlo` inside a reference window, and an up/down counter
 enables binary-weighted converter modules. There is no LDO. The macro draws from a 1.0 to 1.2 V
-rail, works from -20 to 85 C, and wakes in well under the 200 ns that the burst timing allows.
+rail, works from -20 to 85 C, and must wake within 200 ns between sensor bursts.
 
 ```
  vdd ──┬─────────────────┬──────────────────┬────────────────┐
@@ -26,10 +26,12 @@ rail, works from -20 to 85 C, and wakes in well under the 200 ns that the burst 
 ```
 
 The design follows the plan in the Agrilo architecture note, with the changes that its review
-asked for (see `doc/design_review.rst`). Two changes are our own and are described in the
-design notes. The converter has a fifth module of half an LSB, so the DCM code is five bits in
-half-LSB units, and the VCO gates are coupled through capacitors and biased near threshold,
-because the directly cross-coupled pair would not start at slow_cold.
+asked for (see `doc/design_review.rst`). Three changes are our own and are described in the
+design notes in `doc/notes/`. The converter has a fifth module of half an LSB, so the DCM code is
+five bits in half-LSB units. The VCO gates are coupled through capacitors and biased near
+threshold, because the directly cross-coupled pair would not start at slow_cold. The counter
+takes each comparator decision half a clock after it is made and, once the wake is over, may
+step at every clock.
 
 ## Results
 
