@@ -1,8 +1,3 @@
-* Agrilo macro: VCO core, divider, converter, window comparators, start-up and DCM logic.
-* The tank inductor sits outside the macro, between lo_p, lo_n and the centre tap vlo.
-* The logic model dcm_logic (d_cosim of rtl/dcm_ctrl.sv) is defined by the bench, which
-* knows where the compiled logic lies.
-
 .subckt agrilo vdd vss en rst_n band0 band1 band2 band3 band4 vref_lo vref_hi
 + lo_p lo_n vlo code0 code1 code2 code3 code4
 
@@ -27,6 +22,7 @@ xcmp_hi vlo vref_hi clk_cmp above inside_hi vdd vss comparator
 xstartup vdd vss vlo vref_lo en pre_en clk_sw lo_p startup
 
 * LOGIC
+* The bench defines the d_cosim model dcm_logic, because only it knows where the compiled logic lies.
 * Bridges carry explicit edges and a single threshold. A band between in_low and
 * in_high makes the logic see x on every clock edge, which Verilog counts as a posedge.
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
