@@ -85,9 +85,10 @@ that today. The bench splits AM and PM with a single-bin DFT inside ngspice, whi
 checked against a synthetic carrier, so its FM figure (849 MHz/V) is not trusted yet. At the slow corners the LO swing stays under 2.5 times vlo, which the function row
 asks for. Both are open in `signoff/pending`.
 
-The power bench failed to measure in that CI run (it read the rail voltage from a node that it had
-not saved). After that was mended, `signoff sim signoff/agrilo.toml power --corner typical` gave
-8.74 mW at band 13, where the LO runs at 2.446 GHz (schematic), in 9.8 CPU-minutes.
+The power bench failed to measure in that first CI run (it read the rail voltage from a node that
+it had not saved). After that was mended, a second `bash .ci/run` on a clean clone gave 8.74 mW at
+band 13, where the LO runs at 2.446 GHz (schematic), and the same figures for every other row. It
+ended SIGNOFF OPEN, with every failure on the pending list, in 42 minutes of wall time.
 
 ![vlo during the wake at typical](doc/plots/loop_vlo.png)
 ![LO frequency during the wake at typical](doc/plots/loop_lo.png)
