@@ -45,7 +45,7 @@ def measure(waves):
     t_en = enable[0]
     wake_end = t_en + WAKE_SPAN
     record_end = wake_end + RECORD_SPAN
-    if t[-1] < record_end - 0.1e-9:
+    if t[-1] < record_end - 1e-12:
         raise ValueError(f"run ends at {t[-1] * 1e9:.1f} ns, record needs {record_end * 1e9:.1f} ns")
 
     figures = {}
@@ -62,7 +62,6 @@ def measure(waves):
     figures["drain_peak_v"] = float(max(lo_p.max(), lo_n.max()))
 
     # SETTLED RECORD
-    record_end = min(record_end, t[-1])
     keep = (t >= wake_end) & (t <= record_end)
     tr, dr, vr = t[keep], diff[keep], vlo[keep]
     figures["vlo_min_v"] = float(vr.min())

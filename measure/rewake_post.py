@@ -8,12 +8,10 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     __package__ = "measure"
 
-from measure.loop_post import WINDOW, code_trace
+from measure.loop_post import WAKE_SPAN, WINDOW, code_trace
 from measure.rawfile import read_raw, signal
 from measure.spectrum import crossings
 from measure.wakeup import wake_time
-
-WAKE_SPAN = 250e-9
 
 
 def measure(waves):
@@ -28,15 +26,14 @@ def measure(waves):
     if rises.size != 2 or falls.size != 1:
         raise ValueError(f"expected en to rise twice and fall once, found {rises.size} and {falls.size}")
     t_wake2 = rises[1]
-    if t[-1] < t_wake2 + WAKE_SPAN - 0.1e-9:
+    if t[-1] < t_wake2 + WAKE_SPAN - 1e-12:
         raise ValueError(f"run ends at {t[-1] * 1e9:.1f} ns, before the second wake's 250 ns")
 
     figures = {}
-    wake, _ = wake_time(t, vlo, diff, t_wake2, min(t_wake2 + WAKE_SPAN, t[-1]), WINDOW)
+    wake, _ = wake_time(t, vlo, diff, t_wake2, t_wake2 + WAKE_SPAN, WINDOW)
     figures["t_rewake_ns"] = WAKE_SPAN * 1e9 if wake is None else wake * 1e9
     figures["rewake_settled"] = 0 if wake is None else 1
     figures["drain_peak_v"] = float(max(signal(waves, "lo_p").max(), signal(waves, "lo_n").max()))
-    figures["off_code"] = int(code_trace(waves, t, np.array([0.5 * (falls[0] + t_wake2)]), vdd)[0])
     figures["vlo_at_rewake_v"] = float(np.interp(t_wake2, t, vlo))
     figures["start_code"] = int(code_trace(waves, t, np.array([t_wake2 + 1e-9]), vdd)[0])
     return figures
