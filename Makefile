@@ -2,12 +2,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl test loop clean
+.PHONY: all netlist rtl test loop layout extract clean outside band-sweep delayed-clock mismatch-corners crossings band-steps pdown-presets sim-budget
 
-all: netlist rtl
+all: netlist rtl layout extract
 
 netlist: $(NETLISTS)
 
@@ -34,6 +35,61 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
+
+# Layout of vco_core in build/layout
+layout: build/layout/vco_core.gds
+
+# Magic writes rppd without its EXTBlock (111/0), without which no tool sees a resistor,
+# so the layer is copied from each resistor's pSD.
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/vco_core.log
+	python3 -c "import pya; ly = pya.Layout(); ly.read('$@'); \
+	[c.shapes(ly.layer(111, 0)).insert(c.shapes(ly.layer(14, 0))) for c in ly.each_cell() if c.name.startswith('rppd')]; \
+	ly.write('$@')"
+
+# Extracted core for simulation: Magic's extraction through signoff, with the fingers of each
+# device merged, so that the loop benches carry 20 core devices and not 308
+extract: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/netlist/vco_core.spice layout/merge_fingers.py
+	signoff extract layout/vco_core_extract.toml vco_core
+	python3 layout/merge_fingers.py build/extracted/vco_core.spice $@
+
+doc/plots/vco_core_layout.png: build/layout/vco_core.gds measure/plot_layout.py
+	python3 measure/plot_layout.py $< $@
+
+# RUNS OUTSIDE CI
+# Each writes its runs under build/runs/NAME; the results are recorded in the design notes.
+SIM := signoff sim signoff/agrilo.toml
+BANDS := $(shell seq -s, 0 31)
+
+outside: band-sweep delayed-clock mismatch-corners crossings band-steps pdown-presets
+
+# Every band code at fast_cold, with the comparator offsets at 3 sigma (4.2 mV) narrowing the window
+band-sweep: all
+	$(SIM) loop --corner fast_cold --samples 0 --at band=$(BANDS) --at vref_lo_v=0.3492 --at vref_hi_v=0.3908 -j 8 --out build/runs/band_sweep
+
+# The comparator clock delayed by about 200 ps through two inverters, on a patched copy
+delayed-clock: all
+	rm -rf build/runs/delayed_clock && mkdir -p build/runs/delayed_clock
+	git ls-files | tar -cf - -T - | tar -xf - -C build/runs/delayed_clock
+	cd build/runs/delayed_clock && patch -p1 < tests/cases/delayed_comparator_clock.patch && $(MAKE) all && \
+	  signoff sim signoff/agrilo.toml loop --corner typical --samples 0 -j 2 --out build/runs/loop
+
+mismatch-corners: all
+	$(SIM) loop --corner slow_cold,fast_cold --samples 5 -j 8 --out build/runs/mismatch_corners
+
+crossings: all
+	signoff sim benches/crossings.toml coverage core_bias divider converter comparator startup --corner slow_cold,fast_hot_low,slow_cold_bcs,fast_cold_wcs -j 8 --out build/runs/crossings
+
+# One LSB while running, and a jump from band 0 to 31 while en is low
+band-steps: all
+	$(SIM) band_step --corner typical --at band=15 --at band_next=16 --out build/runs/band_step_lsb
+	$(SIM) band_step --corner typical --at band=0 --at band_next=31 --at t_off=105n --at t_on2=155n --at t_step=120n --out build/runs/band_step_jump
+
+pdown-presets: all
+	$(SIM) pdown --corner fast_cold --at temp=85 --at state_i=0,1 --at state_q=0,1 -j 4 --out build/runs/pdown_presets
 
 clean:
 	rm -rf build

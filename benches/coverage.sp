@@ -8,6 +8,9 @@ Rrail vdd_src vdd 0.5
 Vss vss 0 0
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+Vref vref_src 0 0.345
+Rref vref_src vref 1k
+Cref vref 0 5p
 Vlo vlo_src 0 {vlo}
 Vstep vlo_src vlo_step 0
 Rlo vlo_step vlo 0.2
@@ -26,8 +29,8 @@ Vband4 band_src4 0 {vdd}
 
 * VCO
 Xtank lo_p lo_n vlo tank
-Xcore lo_p lo_n band0 band1 band2 band3 band4 en vdd vss vco_core
-Xbuffer lo_p lo_n clk en vdd vss lo_buffer
+Xcore lo_p lo_n band0 band1 band2 band3 band4 en vref vdd vss vco_core
+Xbuffer lo_p lo_n clk en en vdd vss lo_buffer
 Cdiv clk 0 10f
 Cnext_p lo_p 0 20f
 Cnext_n lo_n 0 20f
@@ -44,7 +47,8 @@ Xkick lo_p kick vss vss sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 
 .control
 set num_threads=1
-save v(lo_p) v(lo_n)
+save v(lo_p) v(lo_n) v(xcore.gate_p) v(xcore.gate_n) v(xcore.gate_b0) v(xcore.gate_b1) v(xcore.gate_b2) v(xcore.gate_b3) v(xcore.gate_b4) v(xcore.sw_p0) v(xcore.sw_n0) v(xcore.sw_p1) v(xcore.sw_n1) v(xcore.sw_p2) v(xcore.sw_n2) v(xcore.sw_p3) v(xcore.sw_n3) v(xcore.sw_p4) v(xcore.sw_n4)
+set filetype=binary
 let f = vector(4)
 let fail = 0
 let run = 0
@@ -61,6 +65,9 @@ foreach code 31 0
   foreach step 0 0.02
     alter Vstep dc = -$step
     tran 2p 18n 0 2p
+    if $step = 0
+      write cov_raw_$code
+    end
     let vd = v(lo_p) - v(lo_n)
     let t_first = 0
     let t_last = 0

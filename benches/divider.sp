@@ -1,109 +1,118 @@
-* Divider chain: LO buffer and four tspc_div2 stages
+Divider: I to Q spacing, division at 1.3 times the highest LO, power at 2.44 GHz
 
-.param fin=3.43e9
-.param frun={fin}
-.option method=gear reltol=1e-4
+.include $ROOT/spice/divider.spice
+
+.param frun=3.64e9
+.param tedge=50p
+.option method=gear reltol=1e-4 rshunt=1e10
 
 * RAILS
-* Chain a is the one measured for power. Chain b starts from the opposite state.
-vdda vdda 0 {vdd}
-vddb vddb 0 {vdd}
+* The divider has its own rail for the power figure, its loads another.
+vdiv vdiv 0 {vdd}
+vload vload 0 {vdd}
 
-* LO STAND-IN
-va lo_a_src 0 sin({vdd/2} {vdd/2} {frun})
-ra lo_a_src lo_a 50
-vb lo_b_src 0 sin({vdd/2} {vdd/2} {frun})
-rb lo_b_src lo_b 50
+* LO STAND-IN AND ENABLE
+* The ring leaves reset before the first LO edge, as in the macro.
+vclk clk_src 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {0.5/frun-tedge} {1/frun})
+rclk clk_src clk_lo 50
+ven en_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
+ren en_src en 1k
 
-* LO BUFFER
-xbpa ck_a lo_a vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xbna ck_a lo_a 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xbpb ck_b lo_b vddb vddb sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xbnb ck_b lo_b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xdiv clk_lo en clk_i clk_q clk_cmp vdiv 0 divider
 
-* CHAIN A
-xa1 ck_a qa1 vdda 0 tspc_div2
-xa2 qa1 qa2 vdda 0 tspc_div2
-xa3 qa2 qa3 vdda 0 tspc_div2
-xa4 qa3 qa4 vdda 0 tspc_div2
-cphase_a qa2 0 30f
-clogic_a qa4 0 20f
+* PHASE GENERATOR LOADS
+* Each phase bus carries the gate inputs of all 31 driver units. The drivers are disabled, so only their input load counts.
+xnoc_i vload 0 clk_i ph1_i ph2_i noc
+xnoc_q vload 0 clk_q ph1_q ph2_q noc
+xdrv_i vload 0 ph1_i ph2_i 0 p1_i p1n_i p2_i p2n_i sc_driver m=31
+xdrv_q vload 0 ph1_q ph2_q 0 p1_q p1n_q p2_q p2n_q sc_driver m=31
 
-* CHAIN B
-xb1 ck_b qb1 vddb 0 tspc_div2
-xb2 qb1 qb2 vddb 0 tspc_div2
-xb3 qb2 qb3 vddb 0 tspc_div2
-xb4 qb3 qb4 vddb 0 tspc_div2
-cphase_b qb2 0 30f
-clogic_b qb4 0 20f
-
-* START STATES
-.ic v(xa1.qn)=0 v(xa1.a)=0 v(xa1.b)=0 v(xa2.qn)=0 v(xa2.a)=0 v(xa2.b)=0
-.ic v(xa3.qn)=0 v(xa3.a)=0 v(xa3.b)=0 v(xa4.qn)=0 v(xa4.a)=0 v(xa4.b)=0
-.ic v(xb1.qn)={vdd} v(xb1.a)={vdd} v(xb1.b)={vdd} v(xb2.qn)={vdd} v(xb2.a)={vdd} v(xb2.b)={vdd}
-.ic v(xb3.qn)={vdd} v(xb3.a)={vdd} v(xb3.b)={vdd} v(xb4.qn)={vdd} v(xb4.a)={vdd} v(xb4.b)={vdd}
+* COMPARATOR CLOCK AND START-UP FLAG LOADS
+vin vin 0 0.37
+vref vref 0 0.37
+xcmp_lo vin vref clk_cmp inside_lo below vload 0 comparator
+xcmp_hi vin vref clk_cmp above inside_hi vload 0 comparator
+cflag clk_cmp 0 5f
 
 .control
 set num_threads=1
-save vdda ck_a qa1 qa2 qa3 qa4 ck_b qb1 qb2 qb3 qb4 i(vdda)
+save clk_lo clk_i clk_q clk_cmp i(vdiv) vdiv
 
-* SPEED RUN AT FIN
-tran 4p 30n
-let half = mean(v(vdda)) / 2
-compose cycles values 64 32 16 8 4
-let freq = vector(10) * 0
+* DIVISION AT 1.3 TIMES THE HIGHEST LO
+* 32 LO cycles after 3 ns must hold exactly 8 cycles of I and Q and 2 of clk_cmp.
+tran 2p 15n
+let half = mean(v(vdiv)) / 2
+let div_ok = 1
+let lo_first = -1
+let lo_last = -1
+meas tran lo_first when v(clk_lo)=$&half rise=1 td=3n
+meas tran lo_last when v(clk_lo)=$&half rise=33 td=3n
+let t_lo = (lo_last - lo_first) / 32
+let f_high_ghz = 1e-9 / t_lo
+compose cycles values 8 8 2
 let index = 0
-let found = 1
-foreach node ck_a qa1 qa2 qa3 qa4 ck_b qb1 qb2 qb3 qb4
-  let count = cycles[index % 5]
-  let last = count + 1
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when v($node)=$&half rise=1 td=3n
-  meas tran tlast when v($node)=$&half rise=$&last td=3n
-  if tlast > tfirst and tfirst > 0
-    let freq[index] = count / (tlast - tfirst)
+foreach node clk_i clk_q clk_cmp
+  let count = cycles[index]
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v($node)=$&half rise=1 td=3n
+  let next = count + 1
+  meas tran t_last when v($node)=$&half rise=$&next td=3n
+  if t_first < 0 or t_last < 0
+    let div_ok = 0
   else
-    let found = 0
+    let ratio = (t_last - t_first) / t_lo / 32
+    if abs(ratio - 1) > 0.002
+      let div_ok = 0
+    end
   end
   let index = index + 1
 end
-
-* EXACT DIVISION
-* Each stage is timed over the same 64 input cycles, so one lost or extra edge moves its ratio by 1.6 percent.
-let div_ok = found
-let stage = 1
-while stage < 5
-  let ratio_a = freq[0] / freq[stage] / 2^stage
-  let ratio_b = freq[5] / freq[stage + 5] / 2^stage
-  if abs(ratio_a - 1) > 0.002 or abs(ratio_b - 1) > 0.002
-    let div_ok = 0
-  end
-  let stage = stage + 1
-end
-let f_in_ghz = freq[0] / 1e9
-let f_out1_ghz = freq[1] / 1e9
-let f_out2_ghz = freq[2] / 1e9
-let f_out3_ghz = freq[3] / 1e9
-let f_out4_ghz = freq[4] / 1e9
-let f_out4_b_ghz = freq[9] / 1e9
-echo "f_in_ghz = $&f_in_ghz"
-echo "f_out1_ghz = $&f_out1_ghz"
-echo "f_out2_ghz = $&f_out2_ghz"
-echo "f_out3_ghz = $&f_out3_ghz"
-echo "f_out4_ghz = $&f_out4_ghz"
-echo "f_out4_b_ghz = $&f_out4_b_ghz"
+echo "f_high_ghz = $&f_high_ghz"
 echo "div_ok = $&div_ok"
 
-* POWER RUN AT 2.44 GHZ
-* 80 input cycles after 5 ns, exactly five periods of the last stage
+* SPACING AND POWER AT 2.44 GHZ
 alterparam frun=2.44e9
 reset
-tran 4p 38n
-let irail = -1
-meas tran irail avg i(vdda) from=5n to=37.787n
-let p_rail_mw = -irail * mean(v(vdda)) * 1e3
-echo "p_rail_mw = $&p_rail_mw"
+tran 2p 20n
+let half = mean(v(vdiv)) / 2
+let t_lo = 1 / 2.44e9
+let iq_error = 0
+let edge = 1
+while edge <= 8
+  let t_i = -1
+  let t_q = -1
+  meas tran t_i when v(clk_i)=$&half rise=$&edge td=6n
+  meas tran t_q when v(clk_q)=$&half rise=1 td=$&t_i
+  let error = abs(t_q - t_i - t_lo)
+  if t_i < 0 or t_q < 0
+    let error = 1
+  end
+  if error > iq_error
+    let iq_error = error
+  end
+  let t_i = -1
+  let t_q = -1
+  meas tran t_i when v(clk_i)=$&half fall=$&edge td=6n
+  meas tran t_q when v(clk_q)=$&half fall=1 td=$&t_i
+  let error = abs(t_q - t_i - t_lo)
+  if t_i < 0 or t_q < 0
+    let error = 1
+  end
+  if error > iq_error
+    let iq_error = error
+  end
+  let edge = edge + 1
+end
+let iq_error_ps = iq_error * 1e12
+
+* 32 LO cycles, two periods of clk_cmp
+let idiv = -1
+meas tran idiv avg i(vdiv) from=6n to=19.115n
+let p_divider_mw = -idiv * mean(v(vdiv)) * 1e3
+echo "iq_error_ps = $&iq_error_ps"
+echo "p_divider_mw = $&p_divider_mw"
+rusage totcputime
 quit
 .endc
 .end

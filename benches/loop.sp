@@ -13,7 +13,7 @@ Agrilo loop: wake from reset, then the same transient resumes for the settled re
 .control
 set num_threads=1
 set filetype=binary
-save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_sw) v(xdut.clk_cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.below) v(xdut.above) v(xdut.pre_en)
+save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_i) v(xdut.xstartup.kick) v(xdut.clk_cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.below) v(xdut.above) v(xdut.pre_en)
 
 * Wake for 250 ns from en at 5 ns, then resume the same transient for the 150 ns record
 stop when time > 256n

@@ -3,6 +3,7 @@
 
 .include $ROOT/spice/tank.spice
 .include $ROOT/spice/sc_module.spice
+.include $ROOT/spice/divider.spice
 .include $ROOT/spice/converter.spice
 .include $ROOT/spice/agrilo.spice
 .model dcm_logic d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/dcm_ctrl.vvp"]

@@ -24,22 +24,22 @@ Xcout vlo vss cap_cmim w=100e-6 l=100e-6 m=10
 * VCO AT CODE 31
 Vsense vlo tap 0
 Xtank lo_p lo_n tap tank
-Xcore lo_p lo_n vdd vdd vdd vdd vdd en vdd vss vco_core
-Xbuffer lo_p lo_n lo_clk en vdd vss lo_buffer
+Xcore lo_p lo_n vdd vdd vdd vdd vdd en vref_lo vdd vss vco_core
+Xbuffer lo_p lo_n lo_clk arm en vdd vss lo_buffer
 Cnext_p lo_p 0 20f
 Cnext_n lo_n 0 20f
 
 * DIVIDER
-* The start-up block sees the converter clock, a quarter of the LO, as in the macro.
-Xdiv2 lo_clk clk_div2 vdd vss tspc_div2
-Xdiv4 clk_div2 clk vdd vss tspc_div2
-Cclk clk 0 20f
+* The start-up block sees LO/16, as in the macro. The phase generators that load I and Q
+* in the macro are left out, because the converter is not part of this bench.
+Xdivider lo_clk en clk_i clk_q clk vdd vss divider
 
-Xstart vdd vss vlo vref_lo en pre_en clk lo_p startup
+Xstart vdd vss vlo vref_lo en pre_en clk lo_p arm startup
 
 .include $ROOT/spice/tank.spice
+.include $ROOT/spice/divider.spice
 .ic v(vlo)={vlo_init}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1

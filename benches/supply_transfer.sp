@@ -10,14 +10,17 @@ Rrail vdd_src vdd 0.5
 Vss vss 0 0
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+Vref vref_src 0 0.345
+Rref vref_src vref 1k
+Cref vref 0 5p
 Vlo vlo_src 0 sin({vlo} {ripple} {fmod})
 Rlo vlo_src vlo 0.2
 
 * VCO AT CODE 31
 Vband band 0 {vdd}
 Xtank lo_p lo_n vlo tank
-Xcore lo_p lo_n band band band band band en vdd vss vco_core
-Xbuffer lo_p lo_n clk en vdd vss lo_buffer
+Xcore lo_p lo_n band band band band band en vref vdd vss vco_core
+Xbuffer lo_p lo_n clk en en vdd vss lo_buffer
 Cdiv clk 0 10f
 Cnext_p lo_p 0 20f
 Cnext_n lo_n 0 20f

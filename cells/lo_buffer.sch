@@ -1,125 +1,299 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.3}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 -400 0 0 {name=p_lo_p lab=lo_p}
-C {devices/lab_pin.sym} -600 -400 0 1 {name=l1 lab=lo_p}
-C {devices/iopin.sym} -600 -380 0 0 {name=p_lo_n lab=lo_n}
-C {devices/lab_pin.sym} -600 -380 0 1 {name=l2 lab=lo_n}
-C {devices/opin.sym} -600 -360 0 0 {name=p_clk lab=clk}
-C {devices/lab_pin.sym} -600 -360 0 1 {name=l3 lab=clk}
-C {devices/ipin.sym} -600 -340 0 0 {name=p_en lab=en}
-C {devices/lab_pin.sym} -600 -340 0 1 {name=l4 lab=en}
-C {devices/iopin.sym} -600 -320 0 0 {name=p_vdd lab=vdd}
-C {devices/lab_pin.sym} -600 -320 0 1 {name=l5 lab=vdd}
-C {devices/iopin.sym} -600 -300 0 0 {name=p_vss lab=vss}
-C {devices/lab_pin.sym} -600 -300 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 700 0 0 {name=MFT l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -80 670 0 1 {name=l7 lab=vss_sw}
-C {devices/lab_pin.sym} -120 700 0 0 {name=l8 lab=en}
-C {devices/lab_pin.sym} -80 730 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} -80 700 0 1 {name=l10 lab=vss}
-T {footer for both first stages, about 30 mV drop} -40 680 0 0 0.2 0.2 {}
-T {With en low the first stages are held high, so clk rests low. A TSPC stage whose clock rests high leaks about 40 uA at ff and 85 C.} -400 820 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=CCP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -330 0 1 {name=l11 lab=lo_p}
-C {devices/lab_pin.sym} 200 -270 0 1 {name=l12 lab=gate_p}
-T {coupling, 150 fF against about 25 fF of gate, so DC level and swing of the tank do not matter} 240 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=M1P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -180 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 180 -150 0 0 {name=l14 lab=gate_p}
-C {devices/lab_pin.sym} 220 -120 0 1 {name=l15 lab=amp_p}
-C {devices/lab_pin.sym} 220 -150 0 1 {name=l16 lab=vdd}
-T {first stage, self-biased at its threshold, sized for gain at slow_hot} 260 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M1PN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -80 0 1 {name=l17 lab=amp_p}
-C {devices/lab_pin.sym} 180 -50 0 0 {name=l18 lab=gate_p}
-C {devices/lab_pin.sym} 220 -20 0 1 {name=l19 lab=vss_sw}
-C {devices/lab_pin.sym} 220 -50 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RFP w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -130 0 1 {name=l21 lab=amp_p}
-C {devices/lab_pin.sym} 400 -70 0 1 {name=l22 lab=gate_p}
-T {20 kohm feedback, corner near 80 MHz} 440 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 60 0 0 {name=MPUP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 180 60 0 0 {name=l24 lab=en}
-C {devices/lab_pin.sym} 220 90 0 1 {name=l25 lab=amp_p}
-C {devices/lab_pin.sym} 220 60 0 1 {name=l26 lab=vdd}
-T {holds the stage high when disabled} 260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=M2P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -180 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 580 -150 0 0 {name=l28 lab=amp_p}
-C {devices/lab_pin.sym} 620 -120 0 1 {name=l29 lab=clk}
-C {devices/lab_pin.sym} 620 -150 0 1 {name=l30 lab=vdd}
-T {second stage squares the edges for the divider} 660 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -50 0 0 {name=M2PN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -80 0 1 {name=l31 lab=clk}
-C {devices/lab_pin.sym} 580 -50 0 0 {name=l32 lab=amp_p}
-C {devices/lab_pin.sym} 620 -20 0 1 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 620 -50 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CCN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 170 0 1 {name=l35 lab=lo_n}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l36 lab=gate_n}
-T {dummy, matches the tank load of the live side} 240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 350 0 0 {name=M1N l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 320 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 180 350 0 0 {name=l38 lab=gate_n}
-C {devices/lab_pin.sym} 220 380 0 1 {name=l39 lab=amp_n}
-C {devices/lab_pin.sym} 220 350 0 1 {name=l40 lab=vdd}
-T {dummy first stage} 260 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 450 0 0 {name=M1NN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 420 0 1 {name=l41 lab=amp_n}
-C {devices/lab_pin.sym} 180 450 0 0 {name=l42 lab=gate_n}
-C {devices/lab_pin.sym} 220 480 0 1 {name=l43 lab=vss_sw}
-C {devices/lab_pin.sym} 220 450 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RFN w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 370 0 1 {name=l45 lab=amp_n}
-C {devices/lab_pin.sym} 400 430 0 1 {name=l46 lab=gate_n}
-T {dummy feedback} 440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 560 0 0 {name=MPUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 180 560 0 0 {name=l48 lab=en}
-C {devices/lab_pin.sym} 220 590 0 1 {name=l49 lab=amp_n}
-C {devices/lab_pin.sym} 220 560 0 1 {name=l50 lab=vdd}
-T {dummy hold} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 350 0 0 {name=M2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 320 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 580 350 0 0 {name=l52 lab=amp_n}
-C {devices/lab_pin.sym} 620 380 0 1 {name=l53 lab=clk_dummy}
-C {devices/lab_pin.sym} 620 350 0 1 {name=l54 lab=vdd}
-T {dummy second stage keeps the Miller load equal} 660 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M2NN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 420 0 1 {name=l55 lab=clk_dummy}
-C {devices/lab_pin.sym} 580 450 0 0 {name=l56 lab=amp_n}
-C {devices/lab_pin.sym} 620 480 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l58 lab=vss}
-C {devices/capa.sym} 900 -300 0 0 {name=CW0 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 -330 0 1 {name=l59 lab=gate_p}
-C {devices/lab_pin.sym} 900 -270 0 1 {name=l60 lab=vss}
-T {wire estimate} 940 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -180 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 -210 0 1 {name=l61 lab=gate_n}
-C {devices/lab_pin.sym} 900 -150 0 1 {name=l62 lab=vss}
-T {wire estimate} 940 -190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -60 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 -90 0 1 {name=l63 lab=amp_p}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l64 lab=vss}
-T {wire estimate} 940 -70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 60 0 0 {name=CW3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l65 lab=amp_n}
-C {devices/lab_pin.sym} 900 90 0 1 {name=l66 lab=vss}
-T {wire estimate} 940 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 180 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 150 0 1 {name=l67 lab=clk}
-C {devices/lab_pin.sym} 900 210 0 1 {name=l68 lab=vss}
-T {wire estimate} 940 170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 300 0 0 {name=CW5 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 270 0 1 {name=l69 lab=clk_dummy}
-C {devices/lab_pin.sym} 900 330 0 1 {name=l70 lab=vss}
-T {wire estimate} 940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CDL model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -330 0 1 {name=l71 lab=clk_dummy}
-C {devices/lab_pin.sym} 1100 -270 0 1 {name=l72 lab=vss}
-T {stands for the divider input on the dummy output} 1140 -310 0 0 0.2 0.2 {}
+T {CCP 150 fF against about 25 fF of gate,
+so the DC level and swing of the tank
+do not matter} 60 -560 0 0 0.2 0.2 {}
+T {M1P, M1PN first stage, self-biased at its
+threshold, sized for gain at slow_hot, where
+the divider runs from 0.6 V of tank swing
+RFP 20 kohm feedback, corner near 80 MHz} 60 -480 0 0 0.2 0.2 {}
+T {MPUP holds amp_p high
+while en is low,
+minimum width} 430 -420 0 0 0.2 0.2 {}
+T {M2P, M2PN 6 um each. The first stage swings
+only about 0.2 to 0.7 V at the 1.0 V rail when
+the LO is small, so the NMOS needs the larger
+drive for a full swing at slow_cold.} 680 -560 0 0 0.2 0.2 {}
+T {L2P, L2N here and L1P, L1N on the dummy side,
+weak (1.5/0.75 um) cross-coupled inverters between
+clk_raw and clk_dummy, so both sides switch at
+the crossing of lo_p and lo_n and the duty does
+not follow the half-sine of one drain.} 1180 -560 0 0 0.2 0.2 {}
+T {M3P, M3PN (3/2 um) restore the level into
+clk_rest. NAND with arm (M5PA 6 um, M5PB 1 um,
+M5NA and M5NB 8 um in series) into clk_n, then
+the driver M6P (12 um), M6PN (6 um) for the
+divider ring, about 25 um of gate. While arm is
+low, clk is held low, so the divider sees no
+edge until the start-up block has kicked the tank.} 1700 -560 0 0 0.2 0.2 {}
+T {dummy side, the same devices,
+so lo_n sees the same load as lo_p} -60 -560 0 1 0.2 0.2 {}
+T {dummy second stage and L1P, L1N, the same
+devices as on the lo_p side, keep the
+Miller load equal} -680 -480 0 1 0.2 0.2 {}
+T {M3N, M3NN (3/2 um) into dummy_rest,
+loaded by CDR (5 um square) as clk_rest
+is by the NAND, so both tank nodes see
+the same load} -1300 -480 0 1 0.2 0.2 {}
+T {MFT footer for both first
+stages, about 30 mV drop} 100 240 0 0 0.2 0.2 {}
+T {With en low, MPUP, MPUN and the open footer hold both first stages high, so clk_raw rests
+low. A TSPC stage whose clock rests high draws 39 uA at fast_cold and 85 C, against 0.05 uA
+with the clock low. Holding the coupled gates low in place of MPUP and MPUN drew about 50 uA
+per side through RFP and RFN. After en, arm holds clk low until the start-up block has kicked
+the tank.} -400 350 0 0 0.2 0.2 {}
+T {wire estimate} 190 100 0 0 0.2 0.2 {}
+T {wire estimate} -190 100 0 1 0.2 0.2 {}
+T {wire estimate} 575 95 0 0 0.2 0.2 {}
+T {wire estimate} -575 95 0 1 0.2 0.2 {}
+T {wire estimate} 955 95 0 0 0.2 0.2 {}
+T {wire estimate} -955 95 0 1 0.2 0.2 {}
+N -1880 -320 -1560 -320 {}
+N -1560 -320 -1240 -320 {}
+N -1240 -320 -760 -320 {}
+N -760 -320 -480 -320 {}
+N -480 -320 -380 -320 {}
+N -380 -320 380 -320 {}
+N 380 -320 480 -320 {}
+N 480 -320 760 -320 {}
+N 760 -320 1240 -320 {}
+N 1240 -320 1560 -320 {}
+N 1560 -320 1860 -320 {}
+N 1860 -320 2060 -320 {}
+N 2060 -320 2340 -320 {}
+N -1880 320 -1760 320 {}
+N -1760 320 -1560 320 {}
+N -1560 320 -1240 320 {}
+N -1240 320 -940 320 {}
+N -940 320 -760 320 {}
+N -760 320 -560 320 {}
+N -560 320 -500 320 {}
+N -500 320 0 320 {}
+N 0 320 500 320 {}
+N 500 320 560 320 {}
+N 560 320 760 320 {}
+N 760 320 940 320 {}
+N 940 320 1240 320 {}
+N 1240 320 1560 320 {}
+N 1560 320 1860 320 {}
+N 1860 320 2340 320 {}
+N 90 0 110 0 {}
+N 170 0 230 0 {}
+N 230 0 280 0 {}
+N 230 0 230 30 {}
+N 280 -130 280 -50 {}
+N 280 -50 280 0 {}
+N 280 0 280 130 {}
+N 280 -130 340 -130 {}
+N 280 130 340 130 {}
+N 280 -50 300 -50 {}
+N 360 -50 380 -50 {}
+N 380 -100 380 -50 {}
+N 380 -50 380 0 {}
+N 380 0 380 100 {}
+N 380 -130 380 -160 {}
+N 380 -160 380 -320 {}
+N 380 160 380 220 {}
+N 380 220 0 220 {}
+N 380 130 500 130 {}
+N 500 130 500 320 {}
+N 380 0 480 0 {}
+N 480 0 560 0 {}
+N 560 0 620 0 {}
+N 480 -320 480 -250 {}
+N 480 -250 480 -220 {}
+N 480 -190 480 0 {}
+N 560 0 560 30 {}
+N 560 90 560 320 {}
+N 620 -130 620 0 {}
+N 620 0 620 130 {}
+N 620 -130 720 -130 {}
+N 620 130 720 130 {}
+N 760 -320 760 -160 {}
+N 760 -160 760 -130 {}
+N 760 -100 760 0 {}
+N 760 0 760 100 {}
+N 760 130 760 160 {}
+N 760 160 760 320 {}
+N 760 0 940 0 {}
+N 940 0 940 30 {}
+N 940 90 940 320 {}
+N 940 0 1240 0 {}
+N 1240 -320 1240 -160 {}
+N 1240 -160 1240 -130 {}
+N 1240 -100 1240 0 {}
+N 1240 0 1240 100 {}
+N 1240 130 1240 160 {}
+N 1240 160 1240 320 {}
+N 1280 -130 1320 -130 {}
+N 1280 130 1320 130 {}
+N 1240 0 1520 0 {}
+N 1520 -130 1520 0 {}
+N 1520 0 1520 130 {}
+N 1560 -320 1560 -160 {}
+N 1560 -160 1560 -130 {}
+N 1560 -100 1560 0 {}
+N 1560 0 1560 100 {}
+N 1560 130 1560 160 {}
+N 1560 160 1560 320 {}
+N 1560 0 1820 0 {}
+N 1820 -200 1820 0 {}
+N 1820 0 1820 50 {}
+N 1860 -320 1860 -230 {}
+N 1860 -230 1860 -200 {}
+N 2060 -320 2060 -230 {}
+N 2060 -230 2060 -200 {}
+N 1860 -170 1860 -120 {}
+N 2060 -170 2060 -120 {}
+N 1860 -120 2060 -120 {}
+N 1860 -120 1860 20 {}
+N 2100 -200 2140 -200 {}
+N 1860 50 1940 50 {}
+N 1860 80 1860 200 {}
+N 1740 230 1820 230 {}
+N 1860 230 1860 260 {}
+N 1860 260 1860 320 {}
+N 2060 -120 2300 -120 {}
+N 2300 -130 2300 -120 {}
+N 2300 -120 2300 130 {}
+N 2340 -320 2340 -160 {}
+N 2340 -160 2340 -130 {}
+N 2340 -100 2340 0 {}
+N 2340 0 2340 100 {}
+N 2340 130 2340 160 {}
+N 2340 160 2340 320 {}
+N 2340 0 2460 0 {}
+N -90 0 -110 0 {}
+N -170 0 -230 0 {}
+N -230 0 -280 0 {}
+N -230 0 -230 30 {}
+N -280 -130 -280 -50 {}
+N -280 -50 -280 0 {}
+N -280 0 -280 130 {}
+N -280 -130 -340 -130 {}
+N -280 130 -340 130 {}
+N -280 -50 -300 -50 {}
+N -360 -50 -380 -50 {}
+N -380 -100 -380 -50 {}
+N -380 -50 -380 0 {}
+N -380 0 -380 100 {}
+N -380 -130 -380 -160 {}
+N -380 -160 -380 -320 {}
+N -380 160 -380 220 {}
+N -380 220 0 220 {}
+N -380 130 -500 130 {}
+N -500 130 -500 320 {}
+N -380 0 -480 0 {}
+N -480 0 -560 0 {}
+N -560 0 -620 0 {}
+N -480 -320 -480 -250 {}
+N -480 -250 -480 -220 {}
+N -480 -190 -480 0 {}
+N -560 0 -560 30 {}
+N -560 90 -560 320 {}
+N -620 -130 -620 0 {}
+N -620 0 -620 130 {}
+N -620 -130 -720 -130 {}
+N -620 130 -720 130 {}
+N -760 -320 -760 -160 {}
+N -760 -160 -760 -130 {}
+N -760 -100 -760 0 {}
+N -760 0 -760 100 {}
+N -760 130 -760 160 {}
+N -760 160 -760 320 {}
+N -760 0 -940 0 {}
+N -940 0 -940 30 {}
+N -940 90 -940 320 {}
+N -940 0 -1240 0 {}
+N -1240 -320 -1240 -160 {}
+N -1240 -160 -1240 -130 {}
+N -1240 -100 -1240 0 {}
+N -1240 0 -1240 100 {}
+N -1240 130 -1240 160 {}
+N -1240 160 -1240 320 {}
+N -1280 -130 -1320 -130 {}
+N -1280 130 -1320 130 {}
+N -1240 0 -1520 0 {}
+N -1520 -130 -1520 0 {}
+N -1520 0 -1520 130 {}
+N -1560 -320 -1560 -160 {}
+N -1560 -160 -1560 -130 {}
+N -1560 -100 -1560 0 {}
+N -1560 0 -1560 100 {}
+N -1560 130 -1560 160 {}
+N -1560 160 -1560 320 {}
+N -1560 0 -1760 0 {}
+N -1760 0 -1760 30 {}
+N -1760 90 -1760 320 {}
+N 0 220 0 230 {}
+N 0 260 0 290 {}
+N 0 290 0 320 {}
+N -140 260 -40 260 {}
+C {devices/iopin.sym} 90 0 0 1 {name=p_lo_p lab=lo_p}
+C {devices/iopin.sym} -90 0 0 0 {name=p_lo_n lab=lo_n}
+C {devices/opin.sym} 2460 0 0 0 {name=p_clk lab=clk}
+C {devices/ipin.sym} 1740 230 0 0 {name=p_arm lab=arm}
+C {devices/ipin.sym} -140 260 0 0 {name=p_en lab=en}
+C {devices/iopin.sym} -1880 -320 0 1 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} -1880 320 0 1 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 260 0 0 {name=MFT l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 0 3 0 {name=CCP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -130 0 0 {name=M1P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 130 0 0 {name=M1PN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 330 -50 1 0 {name=RFP w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=19.7k}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -220 0 0 {name=MPUP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -220 0 0 {name=l4 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -130 0 0 {name=M2P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 130 0 0 {name=M2PN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -130 0 1 {name=L2P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 130 0 1 {name=L2N l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l5 lab=clk_dummy}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l6 lab=clk_dummy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -130 0 0 {name=M3P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 130 0 0 {name=M3PN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -200 0 0 {name=M5PA l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -200 0 1 {name=M5PB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2140 -200 0 1 {name=l7 lab=arm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 50 0 0 {name=M5NA l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1940 50 0 1 {name=l9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 230 0 0 {name=M5NB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -130 0 0 {name=M6P l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 130 0 0 {name=M6PN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -140 0 1 1 {name=CCN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -130 0 1 {name=M1N l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 130 0 1 {name=M1NN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -330 -50 3 1 {name=RFN w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=19.7k}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 -220 0 1 {name=MPUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -440 -220 0 1 {name=l8 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -130 0 1 {name=M2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -740 130 0 1 {name=M2NN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1260 -130 0 0 {name=L1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1260 130 0 0 {name=L1N l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1320 -130 0 0 {name=l10 lab=clk_raw}
+C {devices/lab_pin.sym} -1320 130 0 0 {name=l11 lab=clk_raw}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -130 0 1 {name=M3N l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1540 130 0 1 {name=M3NN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1760 60 0 1 {name=CDR model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/capa.sym} 230 60 0 0 {name=CW0 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 230 90 0 1 {name=l12 lab=vss}
+C {devices/capa.sym} -230 60 0 1 {name=CW1 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} -230 90 0 0 {name=l13 lab=vss}
+C {devices/capa.sym} 560 60 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} -560 60 0 1 {name=CW3 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} 940 60 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/capa.sym} -940 60 0 1 {name=CW5 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_wire.sym} 270 0 0 0 {name=l14 lab=gate_p}
+C {devices/lab_wire.sym} -270 0 0 1 {name=l15 lab=gate_n}
+C {devices/lab_wire.sym} 650 -130 0 0 {name=l16 lab=amp_p}
+C {devices/lab_wire.sym} -650 -130 0 1 {name=l17 lab=amp_n}
+C {devices/lab_wire.sym} 330 220 0 0 {name=l18 lab=vss_sw}
+C {devices/lab_wire.sym} 860 0 0 0 {name=l19 lab=clk_raw}
+C {devices/lab_wire.sym} -860 0 0 1 {name=l20 lab=clk_dummy}
+C {devices/lab_wire.sym} 1660 0 0 0 {name=l21 lab=clk_rest}
+C {devices/lab_wire.sym} -1660 0 0 1 {name=l22 lab=dummy_rest}
+C {devices/lab_wire.sym} 2220 -120 0 0 {name=l23 lab=clk_n}
+C {devices/lab_wire.sym} 1860 190 1 0 {name=l24 lab=arm_mid}

@@ -10,7 +10,7 @@ if __package__ in (None, ""):
 
 from measure.rawfile import read_raw, signal
 from measure.spectrum import crossings, mean_frequency, phase_only, sideband_dbc
-from measure.wakeup import wake_time
+from measure.wakeup import late_kicks, wake_time
 
 WAKE_SPAN = 250e-9
 RECORD_SPAN = 150e-9
@@ -36,7 +36,7 @@ def measure(waves):
     diff = lo_p - lo_n
     vlo = signal(waves, "vlo")
     vdd = float(np.median(signal(waves, "vdd_core")))
-    clk_sw = signal(waves, "xdut.clk_sw")
+    clk_sw = signal(waves, "xdut.clk_i")
     clk_cmp = signal(waves, "xdut.clk_cmp")
 
     enable = crossings(t, signal(waves, "en"), 0.5 * vdd)
@@ -60,6 +60,8 @@ def measure(waves):
     started = (t >= t_en) & swing
     figures["t_osc_ns"] = (t[started][0] - t_en) * 1e9 if np.any(started) else WAKE_SPAN * 1e9
     figures["drain_peak_v"] = float(max(lo_p.max(), lo_n.max()))
+    kick = signal(waves, "xdut.xstartup.kick")
+    figures["late_kicks"] = late_kicks(t, kick, clk_sw, t_en, 0.5 * vdd)
 
     # SETTLED RECORD
     keep = (t >= wake_end) & (t <= record_end)

@@ -42,3 +42,14 @@ def wake_time(t, vlo, lo, t_enable, t_end, window=(0.33, 0.41), tolerance_hz=5e6
     if last_bad >= t_end - 0.5 * settle_span:
         return None, settled
     return last_bad - t_enable, settled
+
+
+def late_kicks(t, kick, clock, t_enable, level):
+    """Number of kick pulses that start after the first clock edge that follows enable."""
+    t = np.asarray(t, dtype=float)
+    edges = crossings(t, clock, level)
+    edges = edges[edges > t_enable]
+    if edges.size == 0:
+        raise ValueError("the clock never rises after enable")
+    starts = crossings(t, kick, level)
+    return int(np.count_nonzero(starts > edges[0]))

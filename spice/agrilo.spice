@@ -2,24 +2,22 @@
 + lo_p lo_n vlo code0 code1 code2 code3 code4
 
 * VCO AND LO BUFFER
-xcore lo_p lo_n band0 band1 band2 band3 band4 en vdd vss vco_core
-xbuffer lo_p lo_n clk_lo en vdd vss lo_buffer
+xcore lo_p lo_n band0 band1 band2 band3 band4 en vref_lo vdd vss vco_core
+xbuffer lo_p lo_n clk_lo lo_arm en vdd vss lo_buffer
 
-* DIVIDER CHAIN
-xdiv2 clk_lo clk_div2 vdd vss tspc_div2
-xdiv4 clk_div2 clk_sw vdd vss tspc_div2
-xdiv8 clk_sw clk_div8 vdd vss tspc_div2
-xdiv16 clk_div8 clk_cmp vdd vss tspc_div2
+* DIVIDER
+* I and Q at LO/4 from a Johnson ring, one LO period apart, and LO/16 from I
+xdivider clk_lo en clk_i clk_q clk_cmp vdd vss divider
 
 * CONVERTER
-xconverter vdd vss vlo clk_sw code0 code1 code2 code3 code4 converter
+xconverter vdd vss vlo clk_i clk_q code0 code1 code2 code3 code4 converter
 
 * WINDOW COMPARATORS
 xcmp_lo vlo vref_lo clk_cmp inside_lo below vdd vss comparator
 xcmp_hi vlo vref_hi clk_cmp above inside_hi vdd vss comparator
 
 * START-UP
-xstartup vdd vss vlo vref_lo en pre_en clk_sw lo_p startup
+xstartup vdd vss vlo vref_lo en pre_en clk_cmp lo_p lo_arm startup
 
 * LOGIC
 * The bench defines the d_cosim model dcm_logic, because only it knows where the compiled logic lies.

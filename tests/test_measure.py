@@ -6,8 +6,10 @@ import numpy as np
 import pytest
 
 from measure.rawfile import RawFileError, read_raw, signal
+from measure.band_step_post import measure as band_step
+from measure.stress import device_stress
 from measure.spectrum import mean_frequency, phase_only, sideband_dbc
-from measure.wakeup import wake_time
+from measure.wakeup import late_kicks, wake_time
 from measure.worst import worst
 
 CASES = Path(__file__).parent / "cases"
@@ -110,6 +112,100 @@ def test_wake_rejects_a_short_record():
     t, vlo, lo = wake_record(t_end=200e-9)
     with pytest.raises(ValueError):
         wake_time(t, vlo, lo, 5e-9, 255e-9)
+
+
+# LATE KICKS
+
+def kick_record(kick_times, clock_start=20e-9):
+    t = np.arange(0, 100e-9, 10e-12)
+    clock = np.where((t >= clock_start) & (np.mod(t - clock_start, 1.6e-9) < 0.8e-9), 1.0, 0.0)
+    kick = np.zeros_like(t)
+    for start in kick_times:
+        kick[(t >= start) & (t < start + 1.5e-9)] = 1.0
+    return t, kick, clock
+
+
+def test_kicks_before_the_first_clock_are_not_late():
+    t, kick, clock = kick_record([10e-9, 15e-9, 40e-9, 70e-9])
+    assert late_kicks(t, kick, clock, 5e-9, 0.5) == 2
+    t, kick, clock = kick_record([10e-9, 15e-9])
+    assert late_kicks(t, kick, clock, 5e-9, 0.5) == 0
+
+
+def test_late_kicks_need_a_clock():
+    t, kick, clock = kick_record([10e-9], clock_start=200e-9)
+    with pytest.raises(ValueError):
+        late_kicks(t, kick, clock, 5e-9, 0.5)
+
+
+# DEVICE STRESS
+
+def stress_waves():
+    """Class-D drain, a gate in antiphase that peaks at 1.3 V, and a source held at 0.2 V."""
+    t = np.arange(0, 10e-9, 1e-12)
+    swing = np.sin(2 * np.pi * 2.4e9 * t)
+    return {
+        "time": t,
+        "v(d)": np.maximum(0.0, 1.1 * swing),
+        "v(g)": 0.6 - 0.7 * swing,
+        "v(s)": np.full_like(t, 0.2),
+        "v(x)": 0.5 + 0.4 * swing,
+    }
+
+
+def test_stress_names_the_pair_that_sets_it():
+    volts, device, pair = device_stress(stress_waves(), {"m1": ("d", "g", "s", "s")})
+    assert (device, pair) == ("m1", "drain-gate")
+    assert volts == pytest.approx(1.3, abs=0.005)
+
+
+def test_stress_counts_pairs_with_ground():
+    volts, device, pair = device_stress(stress_waves(), {"m1": ("s", "g", "s", None)})
+    assert pair == "gate-bulk"
+    assert volts == pytest.approx(1.3, abs=0.005)
+
+
+def test_stress_picks_the_worst_device_in_both_orders():
+    devices = {"m1": ("d", "g", "s", "s"), "sw": ("x", "s", "x", "s")}
+    for order in (list(devices), list(reversed(devices))):
+        volts, device, _ = device_stress(stress_waves(), {name: devices[name] for name in order})
+        assert device == "m1"
+        assert volts == pytest.approx(1.3, abs=0.005)
+
+
+def test_stress_needs_every_node():
+    with pytest.raises(RawFileError):
+        device_stress(stress_waves(), {"m1": ("d", "missing", None, None)})
+
+
+# BAND STEP
+
+def band_step_record(dip):
+    """LO that moves from 2.30 to 2.25 GHz when band4 rises at 200 ns, and vlo that dips."""
+    t = np.arange(0, 300e-9, 5e-12)
+    freq = np.where(t < 200e-9, 2.30e9, 2.25e9)
+    lo = np.sin(2 * np.pi * np.cumsum(freq) * 5e-12)
+    vlo = 0.37 - dip * np.exp(-np.maximum(t - 200e-9, 0) / 10e-9) * (t >= 200e-9)
+    band4 = np.where(t < 200e-9, 0.0, 1.2)
+    waves = {"time": t, "v(lo_p)": np.maximum(lo, 0), "v(lo_n)": np.maximum(-lo, 0), "v(vlo)": vlo,
+             "v(vdd_core)": np.full_like(t, 1.2), "v(band4)": band4}
+    for bit in range(5):
+        waves[f"v(code{bit})"] = np.full_like(t, 1.2 if bit == 3 else 0.0)
+    return waves
+
+
+def test_band_step_reads_the_move_and_the_dip():
+    figures = band_step(band_step_record(0.06))
+    assert figures["f_before_ghz"] == pytest.approx(2.30, abs=0.005)
+    assert figures["f_after_ghz"] == pytest.approx(2.25, abs=0.005)
+    assert figures["vlo_min_after_v"] == pytest.approx(0.31, abs=0.002)
+    assert figures["code_after"] == 8
+    # vlo stays under 0.33 V while 0.06 exp(-t/10 ns) exceeds 0.04 V
+    assert figures["outside_window_ns"] == pytest.approx(10 * np.log(0.06 / 0.04), abs=0.1)
+
+
+def test_band_step_inside_the_window_reports_no_time_outside():
+    assert band_step(band_step_record(0.02))["outside_window_ns"] == 0.0
 
 
 # WORST-CASE PICKER

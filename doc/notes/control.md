@@ -1,8 +1,45 @@
 # Divider and comparator design notes
 
-These are the first sizings of `tspc_div2` and `comparator` that did not work, and the benches that failed, with cause and fix. Every figure comes from the schematic.
+The divider gives the converter its two LO/4 clocks and the comparators their LO/16 clock. These notes give its design and figures, then the failures met with the divider and the comparator, with cause and fix. Every figure comes from the schematic.
 
-## tspc_div2
+## Divider
+
+Two `tspc_dff` flip-flops, both clocked by `clk_lo`, form a Johnson ring (the first takes the second's qn, the second takes the first's q), so I and Q run at LO/4 exactly one LO period apart. The ring nodes drive only the other flip-flop and one `logic_buf` each, and the buffers drive `clk_i` and `clk_q`. Two more flip-flops, each dividing by 2, make `clk_cmp` at LO/16 from `clk_i`. A PMOS on each flip-flop holds qn high while `en` is low, so with the LO buffer output resting low every stage sits in precharge and every output rests low.
+
+| port | description |
+|---|---|
+| clk_lo | LO buffer output |
+| en | enable, low resets every stage |
+| clk_i, clk_q | LO/4, Q one LO period after I |
+| clk_cmp | LO/16 from I, for the comparators and the counter |
+| vdd, vss | rail and ground |
+
+The I to Q spacing follows the loads. `clk_i` also clocks the LO/16 chain and, in the macro as planned, the start-up flag (about 10 fF), so `clk_q` carries one flip-flop clock input and 10 fF of MIM. The ring's data inputs load `ring_i` and `qn_q`, so `ring_q` and `qn_i` carry one data input each, from flip-flops held in precharge with qn tied high. Each flip-flop presents 12.7 um of gate to its clock, so the ring loads `clk_lo` with 25.4 um, against 6 um for the first stage of the old chain.
+
+The figures come from `benches/divider.sp`: a 50 ps edge LO source through 50 ohm, both phase generators with their bus loads, both comparators on `clk_cmp` and 10 fF on `clk_i`. `iq_error_ps` is the largest error over eight rising and eight falling edges, and the power is that of the divider rail at 2.44 GHz, loads included.
+
+| corner | division at 3.64 GHz | iq_error_ps | p_divider_mw |
+|---|---|---|---|
+| typical | correct | 3.84 | 0.361 |
+| slow_cold | correct | 5.90 | 0.241 |
+| slow_hot | correct | 6.29 | 0.242 |
+| fast_cold | correct | 2.44 | 0.369 |
+
+A scratch bench with a chirped LO (2.6 to 4.6 GHz in 24 ns) and lumped loads reads the frequency at which the I period first differs from four LO periods. The ring divides correctly up to 4.08 GHz at slow_cold and 4.29 GHz at slow_hot, and from 1.8 to 3.4 GHz (the whole chirp) at typical and fast_cold.
+
+`benches/divider_pdown.sp` holds `en` and the clock low and presets the ring in each of its four states. At ff, 1.2 V and 85 C (fast_cold at 85 C) the divider draws 0.229, 0.225, 0.223 and 0.228 uA from the states 00, 10, 11 and 01, a spread of 0.006 uA.
+
+## Divider: failures
+
+- **Ring from the old sizes.** The first ring used the `tspc_div2` sizes with the reset PMOS added and drove its loads from the flip-flop outputs. It divided by 5 at 2.44 GHz at slow_cold, failed at 3.64 GHz at both slow corners, and Q lagged by 14.1 ps at typical.
+- **Load balance.** With only a clock-input dummy and 10 fF on Q, `qn_q` switched 9 to 10 ps later than `qn_i`, because it also drives the first flip-flop's data input, and Q lagged by 10 to 14 ps at typical. The data-input dummies on `qn_i` and the Q ring node brought the error within 2 ps at typical.
+- **Ring speed.** In this flip-flop qn must switch within the clock-high phase, because b is precharged again in the low phase, and b must be precharged before the next edge. At 3.64 GHz and the slow corners qn stalled at 0.3 to 0.85 V for a cycle, with the other flip-flop's data input and the phase generator, LO/16 chain and 10 fF on its output, and the ring divided by 5 or 6. The output buffers took the external loads off the ring nodes. We then sized the flip-flop with the chirped bench: the precharge PMOS (MP4) set the limit, and 2.0 to 2.7 um alone raised slow_cold from 3.52 to 3.79 GHz. A variant with 16 um of clock gate reached 4.59 GHz at slow_cold, and we kept 12.7 um at 4.08 GHz for the load on the LO buffer.
+- **Two division modes.** At 3.64 GHz an undersized ring divided by 4 from one operating point and by 6 from another, because its dynamic nodes held an extra state. The bench now releases the ring from reset before the first LO edge, as the macro does, and the sizing keeps 12 percent of margin at slow_cold.
+- **Operating point.** With `en` high from the start, qn of every flip-flop floats while the clock is low, and the operating point failed at slow_cold. The benches start with `en` low and set `rshunt=1e10`.
+- **Bench time.** Runs over 64 LO cycles at 3.64 GHz and 48 at 2.44 GHz took 2.2 CPU-minutes at slow_cold. Windows of 32 cycles give the same figures in 1.15 CPU-minutes.
+- **Start-up flag on another clock.** The 10 fF dummy on `clk_q` balances the start-up flag on `clk_i`. With the flag load taken off `clk_i` and the dummy left in place, Q was 24.1 ps late at slow_cold and 24.9 ps late at slow_hot. With both removed, the error is 5.9 and 4.9 ps. The dummy must follow the flag.
+
+## tspc_div2 (first cut)
 
 - **Chain margin at slow_cold.** The first sizing (every device 1 um except MN3 0.5 um, MP7 and MP10 1.5 um) divided correctly at 3.43 GHz at typical, slow_hot, slow_cold and fast_cold, but at slow_cold the chain failed at 3.8 GHz in the second and third stages while the first stage still divided 4.1 GHz. The output `qn` falls one device after the clock edge but rises only after `b` has discharged through MN5 and MN6, so each output has a short low phase (0.17 ns of 0.53 ns at 1.9 GHz). The next stage then charges `a` only to 0.66 to 0.8 V in that phase, `b` discharges slowly, and the 30 fF stage output swung 0.4 to 1.0 V, which stage 3 did not see as a clock. We widened MP1, MP2, MN5 and MN6 to 2 um, and the chain then divides 3.8 GHz at slow_cold.
 - **Bench run time.** A `tran 1p` step caps the time step at 1 ps, and the first bench took 150 s. A 4 ps step gives the same frequencies in 39 s.

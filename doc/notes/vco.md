@@ -251,3 +251,155 @@ C1 is now 27 x 27 um (it was 26.5 um), which moves code 31 down by about 17 MHz 
 | fast_cold, 0.33 | 2.355 | 2.750 | 151 | 26.5 um |
 
 The rows with 26.5 um were run before the change and were not repeated. With the new bias, pushing at fast_cold and 0.33 V is 151 MHz/V, just over the 150 MHz/V budget.
+
+## Core, four-phase revision
+
+The core now takes its gate bias from a reference loop, couples its gates more strongly, and biases its bank switches from a filtered copy of `vref_lo`. Port order is `vco_core lo_p lo_n band0 band1 band2 band3 band4 en vref vdd vss`, where `vref` is `vref_lo`.
+
+| device | size | role |
+|---|---|---|
+| XM1, XM2 | 500 / 0.13 um, 64 fingers | Class-D pair |
+| XCC1, XCC2 | cap_cmim 42 um square (2.6 pF) | gate coupling, share about 0.72 |
+| XRG1, XRG2 | rppd 0.5 x 2.4 um (1.3 kohm) | gate feed |
+| XMB, XCG | 10 / 0.13 um diode, 20 um square | gate bias diode at the pair length, decoupling |
+| XMT, XMA1, XMA2, XMLA, XMLB, XCOTA | 4/1, 4/0.5, 1/1 um, 10 um square | reference amplifier, input at `vref_lo` |
+| XMPR, XRSET, XMPO | 32/0.5 um, rppd 2.1 kohm, 64/0.5 um | 164 uA through RSET, mirrored twice into XMB (about 330 uA) |
+| XC1 | cap_cmim 20 um square | fixed tank capacitor, centres the band of the extracted core |
+| XCAk, XCBk, XMSk | 7 um square per side, 36 um switch in 5 fingers, both times 2^k | bank bit k |
+| XRAk, XRBk | rppd about 10 kohm | switch node bias from vbank |
+| XRDk, XCDk | rppd about 5 kohm, 12 um square times 2^k | switch gate feed and AC ground |
+| XRBF, XCBF | rppd about 21 kohm, 20 um square | vbank, a filtered copy of `vref` |
+
+### Why
+
+- **Swing at the slow corners (design review, case S2).** With the core fed from an ideal gate bias source (scratch deck, core, tank and LO buffer, `vlo` 0.37 V from a source, schematic), the smallest cycle at slow_hot, band 31 swung 2.25, 2.57, 2.66 and 2.47 times `vlo` at 0.5, 0.6, 0.7 and 0.8 V of gate bias, for 6.7, 8.4, 14.3 and 32 mA. Above about 0.7 V both devices conduct through the crossing and the swing falls. The optimum moves with the corner: about 0.60 V at typical and fast_cold, 0.65 V at slow_hot and 0.70 V at slow_cold.
+- **Bias current that does not follow the rail.** The first-cut bias (rppd from the rail into the diode) gave 0.606 V at typical but only 0.622 V at slow_cold and 0.577 V at slow_hot, because its current falls by a third at the 1.0 V rail. A fixed current of 300 uA into the same diode gave 0.615, 0.687, 0.644 and 0.583 V at typical, slow_cold, slow_hot and fast_cold (operating point, schematic), which is the profile the swing asks for. The reference amplifier forces `vref_lo` across RSET, so the diode current depends only on `vref_lo` and the rppd corner (plus or minus 10 percent).
+- **Coupling share.** Case S3 asked for a share near 0.5 with a run-level bias near V_on + k `vlo`. Simulation showed this to be wrong for this core: with the coupling capacitors at 24 um (share about 0.5), the best swing at slow_hot, band 31 over the whole bias sweep was 2.40; at 28 um (0.58) 2.53; at 42 um (0.72) 2.73 at 0.65 V. Because the swing peaks at 0.6 to 0.7 V, the bias never goes near V_on + k `vlo` (0.85 V), and the gate peaks at 1.24 V at slow_cold and 0.41 V (coverage bench, schematic). The gate bias is therefore not switched between an idle and a run level.
+- **Gate feed.** 3 kohm gate resistors gave 0.03 more swing at slow_hot than 0.6 kohm, but the gates then took about 10 ns to follow the bias, and a kick at slow_hot found them 0.2 V low and failed (loop bench, schematic core, old converter). 1.3 kohm keeps most of the gain.
+- **Bank bias (case S4).** The switch nodes go to `vbank` through 10 kohm in both states. With the nodes biased from `vlo` itself the pushing at slow_cold, band 31 reached 600 MHz/V, because the on-resistance of a switch biased from `vlo` moves with `vlo`. `vbank` is `vref_lo` through a 21 kohm and 0.6 pF filter, which draws no DC current from the reference.
+- **Switch gates.** With the band pins driving the switch gates through 1 kohm, the gate of an on switch rode up with the tank's common mode to 1.35 V at 1.2 V (gate to bulk of XMS4), and the band moved by 3 percent with the driver's impedance. Each gate is now fed through about 5 kohm and held at AC ground by its own MIM capacitor (12 um square per unit), which keeps it at the pin's level.
+- **Band centre.** With the bias and the bank fixed, the bank unit grew from 6 to 7 um and the switch from 13.5 to 36 um per unit, and C1 shrank from 27 to 20.5 um, to reach 2.60 GHz at slow_cold, code 0 and 2.38 GHz at fast_cold, code 31 before drawing. After the layout, C1 went to 20 um to balance the two margins of the extracted core (see Layout).
+
+### Figures
+
+Coverage bench, schematic with the 30 fF wire estimates and C1 20.5 um, before the layout (`signoff sim` of the coverage bench through a scratch configuration that lists the schematic core):
+
+| corner, `vlo` | f_low_ghz | f_high_ghz | pushing_mhz_per_v | stress_v | set by |
+|---|---|---|---|---|---|
+| typical, 0.33 | 2.2548 | 2.7731 | 111 | 1.221 | XMS4 gate-bulk |
+| typical, 0.41 | 2.2610 | 2.7832 | 144 | 1.226 | XMS4 gate-bulk |
+| slow_cold, 0.33 | 2.1966 | 2.7144 | 155 | 1.141 | XM1 gate-source |
+| slow_cold, 0.41 | 2.2086 | 2.7269 | 158 | 1.249 | XM1 gate-source |
+| slow_hot, 0.33 | 2.1922 | 2.7251 | 107 | 1.091 | XM1 gate-source |
+| slow_hot, 0.41 | 2.1999 | 2.7347 | 132 | 1.204 | XM1 gate-source |
+| fast_cold, 0.33 | 2.3303 | 2.8251 | 114 | 1.224 | XMS4 gate-bulk |
+| fast_cold, 0.41 | 2.3370 | 2.8355 | 153 | 1.230 | XMS4 gate-bulk |
+
+Both pre-layout targets are met (2.7144 GHz against 2.60 GHz, 2.3370 GHz against 2.38 GHz). Pushing reaches 158 MHz/V at slow_cold, above the 150 MHz/V budget. It comes mostly from the high end of the band, where the pair's drain junctions dominate the tank capacitance, and its effect on the spurs is small: 150 MHz/V on 1 mV of ripple at 550 MHz gives a phase sideband near -77 dBc.
+
+The core bias bench (`benches/core_bias.sp`, extracted core, `signoff sim signoff/agrilo.toml core_bias` at the four corners) shows the reference loop with no peaking from `vref_lo` to the loop's sense node (0 dB, bandwidth 57 to 169 MHz), a 10 mV reference step settling with 0.3 to 0.4 percent overshoot, and the gate bias within 2 percent of its final value 21 to 37 ns after `en`. The bias draws 432 to 588 uA from the rail.
+
+The phase-noise estimate (`benches/pn.sp`, extracted core, band 31, 0.37 V, same run) is -129.4, -129.7, -128.0 and -130.1 dBc/Hz at typical, slow_cold, slow_hot and fast_cold. The switches' excess noise now comes from .noise of a pair device biased at the measured gate peak with its drain near 0 V: its noise voltage, which is in series with the tank while the device conducts, gives a noise factor of 1.25 to 1.37 against the tank's series loss, where the first cut assumed 2. It is an estimate, not a periodic noise analysis.
+
+### Failures met, core
+
+- **A share of 0.5 lost swing.** See above. The case is entered as wrong in the design review.
+- **Bias from the rail.** See above; the slow corners got 0.04 V less bias than they needed.
+- **Pushing from the bank bias.** 600 MHz/V at slow_cold, band 31 with the switch nodes biased from `vlo`. Fixed by `vbank`.
+- **Switch gates above the rail.** 1.35 V gate to bulk at typical and fast_cold. Fixed by the gate filters.
+- **Slow gates.** A kick at slow_hot failed with the 3 kohm gate feed. Fixed by 1.3 kohm.
+- **Bias bench read the wrong operating point.** The AC analysis of the first core bias bench showed a gain of 0.001 from the reference, because the operating point took `en` from its waveform at time zero, where it is low. `en` now has a DC value.
+- **pn bench.** The second noise analysis, on the switch copy, did not converge after the transient until the transient's state was dropped with `reset`, and `alter` on the switch's gate source was lost by `reset`; the gate level is now an `alterparam`. A WHEN measure at the exact tank impedance peak found no crossing; the peak frequency is now the middle of the two crossings of 99.9 percent of it.
+
+## Start-up and LO buffer, four-phase revision
+
+### Start-up
+
+The kick is allowed until the divider has run, and a kick that works is never repeated (design review, case S10):
+
+- **Run flag.** `seen` is set when the divider's LO/16 clock first goes high after `en`, and `ran` when it is low again. Both latches are cleared while `en` is low. The first high phase of LO/16 follows the first edge of I, so a lone stray edge sets only `seen`, and `ran` needs the LO to have run for about nine cycles.
+- **Timer.** The timer charges through XRT (rppd, about 23 kohm) into XCT (0.6 pF), so its wait scales with the rail and the first kick comes about 10 to 24 ns after `en`, once the core's gate bias has settled. XMTR opens the charge path once `ran` is set. XMDC holds the timer empty while `ran` is set, as a level. The timer is squared by two inverters before the kick NAND, because the NAND on the bare RC ramp gave a slow kick.
+- **Kick latch.** `kicked` is set by each kick and holds the timer empty until `vlo` next falls under the detector's trip, so a failed kick is repeated after a whole timer period at the earliest.
+- **Arm latch.** `armed`, set by the first kick and cleared while `en` is low, drives the LO buffer's `arm` input through `lo_arm`.
+- The kick NAND takes `below_b`, a full logic level, in place of the detector output, which tops out near 0.8 V at the 1.0 V rail.
+
+### LO buffer
+
+The first stage is the AC-coupled self-biased inverter on each tank node, as before. Its output swings only about 0.2 to 0.7 V at the 1.0 V rail when the LO is small, so the second stage is an inverter with 6 um NMOS and PMOS on each side, and weak cross-coupled inverters between the two sides make them switch together at the crossing of `lo_p` and `lo_n`. A 3/2 um inverter restores the level, a NAND with `arm` holds the output low until the first kick, and a 12/6 um driver feeds the divider's ring. The lo_n side carries the same loads up to the restoring inverter. With half-sine drives on both tank nodes (scratch bench, the divider as load, schematic), the divider counts correctly from 0.55 V of drain peak at slow_cold and 0.45 V at slow_hot and typical.
+
+### Failures met, start-up and LO buffer
+
+- **Kicks on a running tank (case S10).** The first-landing loop run at slow_cold, band 31, repeated with the start-up nodes saved, showed the timer ramping to the kick level every 33 ns while the divider ran, because the differentiated clock reached only 0.4 V at the discharge device at the 1.0 V rail. Each kick pulled `vlo` down by 35 mV.
+- **First kick before the bias.** A timer armed at `en` kicked at typical 3.8 ns after `en`, when the gates were at 0.35 V. The tank rang down and a second kick followed, which the bench counts as late. The timer now starts empty.
+- **Weak kick at the 1.0 V rail.** With the detector output on the kick NAND, the kick reached 0.7 V at slow_hot and the kick latch did not set. The NAND now takes `below_b`.
+- **Slow kick on the RC ramp.** At slow_cold the kick rose over 5 ns and ended before it reached the rail, because `vlo` fell under the trip first. The timer is now squared by two inverters.
+- **Stray clock edge before the kick.** At `en` the first stage of the LO buffer drops from the rail to 0 V and recovers in about 4 ns, and its output then sat near mid-rail, so the divider took an edge before the first kick and that kick counted as late (typical). A skewed second stage and a delayed enable fixed the edge but slowed the clock so much that the ring stopped at slow_cold (loop bench, slow_cold, LO at 2.18 GHz and the converter clock at 304 MHz). Holding the gates low in power-down instead of the outputs high cost 105 uA in power-down through the feedback resistors. The buffer's output is now held low by `arm` until the first kick.
+- **Ring clock too weak.** The ring carries about 25 um of gate on its clock, against 6 um for the old first divider stage. With a single inverter, and later a NAND straight into a 12 um driver, the clock reached only 0.4 to 0.6 V at slow_cold and the ring stopped. The taper above fixes it.
+- **Clock stops during acquisition at slow_cold.** During the wake, `vlo` sags to about 0.2 V between precharge cycles and the drain peak to 0.45 V. With the first taper the divider stopped below 0.65 V of drain peak at slow_cold, so the counter decided only every 25 ns and the wake took 228 ns. The second-stage inverter and the cross-coupled pair bring that to 0.55 V.
+
+## Layout
+
+The core is drawn by the Magic script `layout/vco_core.tcl` (`make layout`, output in `build/layout/`). Every device comes from the kit's Magic generators, and the wiring is painted by hand. The cell is 162.6 x 232.9 um, and the lvs check gives an area of 37,870 um2, of which about 12,400 um2 is MIM. `signoff run signoff/vco_core.toml` runs the kit's DRC deck, LVS against the schematic netlist less CW1 and CW2, and the coverage bench on the extracted core with the schematic of `lo_buffer`.
+
+![vco_core layout](../plots/vco_core_layout.png)
+
+### Floorplan
+
+- The centre line carries, from the bottom, C1, RG2, the pair, RG1, the gate bias, the bank switches, the switch gate filters and RD.
+- CC2 and CC1 sit at the two ends of the pair row, so that lo_p leaves the row to the left and lo_n to the right on short straps.
+- Each half of the bank is a grid of four columns by nine rows of 7 um units. The rows hold, from the top, bit 0, bit 1, bit 2, bit 3 twice and bit 4 four times, and each row has its own slice of its bit's switch (5, 10 or 20 fingers) between the two halves. Every bit line therefore runs straight from its switch to its plates, and nothing crosses.
+- RA and RB stand upright beside the switches, one per bit and side, and end on a vbank lane on each side.
+- The top plates of each half are joined by a TopMetal1 mesh, which runs out to the tank pins at the left and right edges and down to the top plates of CC2 and CC1.
+- The CD units share their vss bottom plates. Bit 4 sits to the left of a middle channel and bits 3 to 0 to the right, and each bit's top plates reach its gate line in the channel. RD stand above the channel, under the band pins.
+- The bias has an NMOS row and a PMOS row with eight Metal3 tracks between them, CG and CBF beside them, and COTA and RBF above.
+
+| port | layer | place |
+|---|---|---|
+| lo_p, lo_n | TopMetal1 | left and right edges, at the middle of the bank |
+| band0 to band4 | Metal1 | top edge, middle |
+| en, vref, vdd, vss (two pins) | Metal4 | top edge, beside the band pins |
+
+### Matching
+
+- The pair is one 130-finger device. Units of two fingers around a shared drain alternate between M1 and M2, and the end fingers are dummies with gate, source and drain on vss. The drain bands (lo_p above the vss band, lo_n below) and the gate lines (gate_p above, gate_n below) make the row point-symmetric: half a turn about its centre maps M1 onto M2.
+- RG1 and RG2 stand on the centre line above and below the pair, half a turn apart like the pair. gate_bias reaches RG2 on a Metal4 spine across the middle of the row, which couples equally to both sides.
+- CC1 and CC2, the two halves of the bank, RA and RB, and the tank straps are mirror images about the centre line.
+- Extracted wiring capacitance: lo_p 179.4 fF and lo_n 182.7 fF, gate_p 79.5 fF and gate_n 79.4 fF. The 3.3 fF difference on the tank nodes is the bottom plate of C1, which is on lo_n.
+
+### Frequency shift after extraction
+
+The schematic figures come from `signoff sim signoff/agrilo.toml coverage` (schematic netlist with the 30 fF wire estimates CW1 and CW2). The extracted figures come from `signoff run signoff/vco_core.toml` (extracted core, schematic `lo_buffer`). The schematic is the one with the reference-loop bias and the filtered switch gates.
+
+| corner, vlo | f_low schematic | f_low extracted | shift | f_high schematic | f_high extracted | shift |
+|---|---|---|---|---|---|---|
+| typical, 0.33 | 2.2549 | 2.1956 | -2.6% | 2.7734 | 2.6186 | -5.6% |
+| typical, 0.41 | 2.2612 | 2.2004 | -2.7% | 2.7834 | 2.6242 | -5.7% |
+| slow_cold, 0.33 | 2.1967 | 2.1389 | -2.6% | 2.7145 | 2.5626 | -5.6% |
+| slow_cold, 0.41 | 2.2086 | 2.1489 | -2.7% | 2.7270 | 2.5708 | -5.7% |
+| slow_hot, 0.33 | 2.1923 | 2.1328 | -2.7% | 2.7252 | 2.5688 | -5.7% |
+| slow_hot, 0.41 | 2.2000 | 2.1391 | -2.8% | 2.7348 | 2.5743 | -5.9% |
+| fast_cold, 0.33 | 2.3305 | 2.2703 | -2.6% | 2.8254 | 2.6733 | -5.4% |
+| fast_cold, 0.41 | 2.3371 | 2.2752 | -2.6% | 2.8357 | 2.6790 | -5.5% |
+
+Both coverage rows hold on the extracted core: code 31 reaches at most 2.2752 GHz (fast_cold, 0.41 V, 85 MHz under the limit), and code 0 at least 2.5626 GHz (slow_cold, 0.33 V, 43 MHz over it). The shift is about twice the 1 to 3 percent that the plan assumed.
+
+- Most of the tank wiring is inside the pair. The drain and source Metal1 stripes face each other over the full finger. In a Magic extraction of the first-cut pair row alone (500 um, 10 um fingers), the row gave 89 fF from each drain net to vss, and 73 fF of that came from the stripes. The device models do not include this capacitance.
+- The top of the band moves about twice as far as the bottom, because the bank switches carry the same stripe coupling from sw_p to sw_n. An open bit thus stays partly in the tank. With contacts over the whole finger, sw_p4 to sw_n4 was 93 fF and f_high at typical and 0.33 V was 2.5883 GHz. With contacts over the middle half of each finger it is 52 fF, and f_high is 2.6148 GHz, while f_low does not move (both from `signoff sim signoff/vco_core.toml coverage --corner typical`, extracted, on the build with 6 um RG1 and RG2). The extra diffusion resistance at the uncontacted finger ends is estimated at under 2 percent of the switch on-resistance. The extraction is capacitance only, so no run shows it.
+- The pair keeps full contacts, because its swing margin at the slow corners is thin (design review, case S2).
+- The margins are unequal: 43 MHz at the top and 85 MHz at the bottom. A C1 of about 20 um square in place of 20.5 um would raise both ends by 0.7 to 1 percent and leave about 65 MHz at each end. This is an estimate from the extracted tank capacitance and has not been simulated.
+
+### Failures met, layout
+
+- **No resistors in the GDS.** Magic writes rppd without its EXTBlock layer (111/0), and without it LVS saw no resistors at all. The `layout` target now copies each rppd cell's pSD to EXTBlock after Magic has written the GDS.
+- **gate_p shorted to vss.** The via stack that took the vss line down to the top side of the tap ring had a Metal2 pad that overlapped the gate_p line, which crosses the ring in Metal2. LVS reported one net too few. The vss line now lands on the bias tap rail.
+- **First DRC pass.** There were tap contacts wider than their diffusion (a helper that did not sort reversed corners), unused gate pads of the pair under the Metal1 minimum area, via ends without enough Metal2 or Metal3, and TopMetal1 notches beside via stacks. Each helper now draws its own enclosures, and the unused pads are joined into bars.
+- **Integer division in Tcl.** With the 7 um bank unit and the 1 um bias devices, `$w/2` truncated to an integer. In the first build of the new bias this put the gate stubs of MPD and MLA 0.5 um below their pads, on their source stripes, and shorted en_b and ota_mir to vss. The sizes are now written as decimals.
+- **Shift larger than planned.** The first-cut core (diode gate bias, 6 um units) shifted by -2.5 percent at code 31 and -4.3 percent at code 0 at every corner. This was its layout against its schematic with the wire estimates, on the coverage bench of that time. Code 0 fell to 2.4638 GHz at slow_cold and 0.33 V, under the 2.52 GHz row. The present schematic starts higher, and the switch contacts recover 1 percent at the top of the band.
+
+### Open items, layout
+
+- The cell is about 40 percent empty. Its width is set by the 42 um coupling capacitors at the ends of the 70 um pair row, and its height by the gate filter units (4,460 um2 of MIM). A two-row pair with the coupling capacitors above its ends would save about a quarter of the area. We have not drawn it.
+- The extraction is capacitance only. The resistance of the pair bands (Metal2 and Metal3, 70 um long) and of the tank straps is not in any run.
+- The schematic still carries CW1 and CW2. Until they go, LVS compares against `build/layout/vco_core_drawn.spice`, which the `layout` target writes without them.
+- The pair fingers are drawn 7.81 um wide, because 500/64 um is off the 5 nm grid. LVS accepts the 0.03 percent difference.
+- `lo_buffer` has no layout, so the coverage rows are judged as "met on the schematic" and the spec check fails until they stand in the pending list or the buffer is drawn.
