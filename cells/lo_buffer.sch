@@ -46,6 +46,14 @@ low. A TSPC stage whose clock rests high draws 39 uA at fast_cold and 85 C, agai
 with the clock low. Holding the coupled gates low in place of MPUP and MPUN drew about 50 uA
 per side through RFP and RFN. After en, arm holds clk low until the start-up block has kicked
 the tank.} -400 350 0 0 0.2 0.2 {}
+T {MHL1, MHL2 (6 um) cut the cross-coupled
+pair from vdd while en is low. With both
+first stages held high, L1P and L2P would
+fight M2NN and M2PN: 720 uA at fast_cold
+and 85 C} 1000 -300 0 0 0.2 0.2 {}
+T {MENP, MENN minimum
+inverter, en_b for
+MHL1 and MHL2} 60 -300 0 0 0.2 0.2 {}
 T {wire estimate} 190 100 0 0 0.2 0.2 {}
 T {wire estimate} -190 100 0 1 0.2 0.2 {}
 T {wire estimate} 575 95 0 0 0.2 0.2 {}
@@ -57,7 +65,18 @@ N -1560 -320 -1240 -320 {}
 N -1240 -320 -760 -320 {}
 N -760 -320 -480 -320 {}
 N -480 -320 -380 -320 {}
-N -380 -320 380 -320 {}
+N -380 -320 20 -320 {}
+N 20 -320 380 -320 {}
+N 20 -320 20 -280 {}
+N 20 -280 20 -250 {}
+N 20 -220 20 -205 {}
+N 20 -205 20 -190 {}
+N 20 -205 60 -205 {}
+N -20 -250 -20 -205 {}
+N -20 -205 -20 -160 {}
+N -20 -205 -60 -205 {}
+N 20 -160 20 -130 {}
+N 20 -130 20 -110 {}
 N 380 -320 480 -320 {}
 N 480 -320 760 -320 {}
 N 760 -320 1240 -320 {}
@@ -123,7 +142,10 @@ N 760 0 940 0 {}
 N 940 0 940 30 {}
 N 940 90 940 320 {}
 N 940 0 1240 0 {}
-N 1240 -320 1240 -160 {}
+N 1240 -320 1240 -280 {}
+N 1240 -280 1240 -250 {}
+N 1240 -220 1240 -160 {}
+N 1280 -250 1320 -250 {}
 N 1240 -160 1240 -130 {}
 N 1240 -100 1240 0 {}
 N 1240 0 1240 100 {}
@@ -209,7 +231,10 @@ N -760 0 -940 0 {}
 N -940 0 -940 30 {}
 N -940 90 -940 320 {}
 N -940 0 -1240 0 {}
-N -1240 -320 -1240 -160 {}
+N -1240 -320 -1240 -280 {}
+N -1240 -280 -1240 -250 {}
+N -1240 -220 -1240 -160 {}
+N -1280 -250 -1320 -250 {}
 N -1240 -160 -1240 -130 {}
 N -1240 -100 -1240 0 {}
 N -1240 0 -1240 100 {}
@@ -297,3 +322,12 @@ C {devices/lab_wire.sym} 1660 0 0 0 {name=l21 lab=clk_rest}
 C {devices/lab_wire.sym} -1660 0 0 1 {name=l22 lab=dummy_rest}
 C {devices/lab_wire.sym} 2220 -120 0 0 {name=l23 lab=clk_n}
 C {devices/lab_wire.sym} 1860 190 1 0 {name=l24 lab=arm_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -250 0 1 {name=MHL2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -250 0 1 {name=l25 lab=en_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1260 -250 0 0 {name=MHL1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1320 -250 0 0 {name=l26 lab=en_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MENP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MENN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 -205 0 0 {name=l27 lab=en}
+C {devices/lab_pin.sym} 60 -205 0 1 {name=l28 lab=en_b}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l29 lab=vss}

@@ -13,9 +13,11 @@ MT tail 4/1 um, switched by en_b. Input pair MA1, MA2 4/0.5 um at the
 0.345 V reference. NMOS mirror MLA, MLB 1/1 um. COTA 10 um square is
 the compensation. MOFF holds the output at vdd in power-down, which
 turns MPR and MPO off.} -1260 -450 0 0 0.2 0.2 {}
-T {RBF about 21 kohm with CBF 20 um square
+T {RBF about 2.1 kohm with CBF 20 um square
 filters vref for the bank bias, with no DC
-load on the reference.} -2140 80 0 0 0.2 0.2 {}
+load on the reference. 21 kohm held the switch
+nodes off their bias for about 100 ns after
+the precharge stepped the tank.} -2140 80 0 0 0.2 0.2 {}
 T {MPI, MNI enable inverter} -2400 80 0 0 0.2 0.2 {}
 T {M1, M2 500/0.13 um in 64 fingers of 7.8 um. Their
 on-resistance sets the swing at slow_hot.} -310 -770 0 0 0.2 0.2 {}
@@ -28,7 +30,7 @@ within a few ns of en, before the first kick.} -310 -610 0 0 0.2 0.2 {}
 T {MB 10/0.13 um bias diode at the pair length, tracks the
 pair's threshold and mobility. CG decouples the bias.
 MPD holds the gates at 0 V in power-down.} -310 80 0 0 0.2 0.2 {}
-T {C1 20 um square fixed tank capacitor,
+T {C1 23.4 um square fixed tank capacitor,
 centres the band of the extracted core} 380 -900 0 0 0.2 0.2 {}
 T {Bank unit 7 um square per side with a 36 um switch (5 fingers), both times 2^bit. The switch is sized
 for its on-drive at slow_cold, with its nodes biased near vlo.
@@ -59,7 +61,8 @@ N -880 -1100 -740 -1100 {}
 N -2400 50 -2200 50 {}
 N -2200 50 -2000 50 {}
 N -2000 50 -1840 50 {}
-N -1840 50 -1520 50 {}
+N -1840 50 -1680 50 {}
+N -1680 50 -1520 50 {}
 N -1520 50 -1300 50 {}
 N -1300 50 -520 50 {}
 N -520 50 -340 50 {}
@@ -98,10 +101,16 @@ N -1840 -710 -1840 -660 {}
 N -1840 -660 -1840 -590 {}
 N -1520 -710 -1520 -620 {}
 N -1520 -620 -1520 -590 {}
-N -1840 -560 -1840 -530 {}
-N -1840 -530 -1840 50 {}
-N -1520 -560 -1520 -530 {}
-N -1520 -530 -1520 50 {}
+N -1840 -530 -1840 -480 {}
+N -1840 -480 -1680 -480 {}
+N -1680 -480 -1520 -480 {}
+N -1520 -530 -1520 -480 {}
+N -1680 -480 -1680 -450 {}
+N -1680 -420 -1680 -390 {}
+N -1680 -390 -1680 50 {}
+N -1720 -420 -1760 -420 {}
+N -1840 -560 -1880 -560 {}
+N -1520 -560 -1480 -560 {}
 N -1800 -560 -1600 -560 {}
 N -1600 -560 -1560 -560 {}
 N -1600 -620 -1600 -560 {}
@@ -311,7 +320,7 @@ C {devices/lab_pin.sym} -1040 -780 0 1 {name=l8 lab=gate_bias}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -880 0 0 {name=MOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -960 -880 0 0 {name=l9 lab=en}
 C {sg13g2_pr/cap_cmim.sym} -740 -780 2 1 {name=COTA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -2000 -660 0 0 {name=RBF w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=20.7k}
+C {sg13g2_pr/rppd.sym} -2000 -660 0 0 {name=RBF w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2.1k}
 C {devices/lab_pin.sym} -2080 -580 0 0 {name=l10 lab=vbank}
 C {sg13g2_pr/cap_cmim.sym} -2000 -400 0 0 {name=CBF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 -250 0 1 {name=M1 l=0.13u w=500u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -329,7 +338,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 -30 0 0 {name=MB l=0.13u w=10u ng=2 m=1 model
 C {sg13g2_pr/cap_cmim.sym} 200 -30 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_wire.sym} -200 -800 0 0 {name=l15 lab=lo_p}
 C {devices/lab_wire.sym} 440 -680 0 0 {name=l16 lab=lo_n}
-C {sg13g2_pr/cap_cmim.sym} 600 -740 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -740 0 0 {name=C1 model=cap_cmim w=23.4e-6 l=23.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -330 0 0 {name=l17 lab=vbank}
 C {sg13g2_pr/cap_cmim.sym} 800 -620 0 0 {name=CA0 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1000 -620 0 1 {name=CB0 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
@@ -386,3 +395,11 @@ C {sg13g2_pr/rppd.sym} 2920 -400 0 0 {name=RB4 w=0.5e-6 l=20e-6 model=rppd body=
 C {sg13g2_pr/rppd.sym} 2750 -200 3 0 {name=RD4 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=5.3k}
 C {devices/lab_wire.sym} 2820 -260 1 0 {name=l37 lab=gate_b4}
 C {sg13g2_pr/cap_cmim.sym} 2820 -120 0 0 {name=CD4 model=cap_cmim w=12e-6 l=12e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -420 0 0 {name=MFO l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1760 -420 0 0 {name=lfo1 lab=en}
+C {devices/lab_pin.sym} -1880 -560 0 0 {name=lfo2 lab=vss}
+C {devices/lab_pin.sym} -1480 -560 0 1 {name=lfo3 lab=vss}
+T {MFO 4 um footer of the mirror, about 20 mV.
+With en low, MOFF holds ota_out high, and
+without the footer 56 uA flowed back through
+MA1 and MA2 into MLB (fast_cold, 85 C)} -1640 -410 0 0 0.2 0.2 {}

@@ -106,8 +106,11 @@ with the run.
        extracted core.
      - serious
      - A configuration of kind analog for ``vco_core`` with DRC, LVS and both coverage rows
-       on the extracted netlist.
-     - pending until the core is drawn
+       on the extracted netlist, and the loop benches of ``signoff/agrilo.toml`` simulate the
+       extracted core.
+     - ``signoff run signoff/vco_core.toml``: DRC, LVS and both coverage rows on the
+       extracted core at every corner. The rows stay in the pending list while ``lo_buffer``,
+       which the coverage bench carries as its load, has no layout.
    * - S1
      - The 2 f_sw ripple of the two antiphase cells puts the amplitude sideband at 1.22 GHz
        offset at -39.8 dBc at fast_cold, band 31, and 7 of 8 loop runs miss -45 dBc.
@@ -149,9 +152,11 @@ with the run.
    * - S5
      - The coverage margin is smaller than the layout shift.
      - serious
-     - A wider bank (7 um units) and a smaller fixed capacitor. The extracted core shifts
-       2.6 to 2.8 percent at code 31 and 5.4 to 5.9 percent at code 0, twice the plan's
-       estimate, and still meets both rows.
+     - A wider bank (7 um units), and the fixed capacitor set on the extracted core. The
+       first extraction shifted 2.6 to 2.8 percent at code 31 and 5.4 to 5.9 percent at code
+       0. The second extraction, with the transistors at ``pre_layout=0``, ran about 1 percent
+       above the schematic, and C1 went from 20 to 23.4 um: 72 MHz of margin at the bottom of
+       the band and 87 MHz at the top.
      - configuration ``vco_core``, rows ``coverage_low`` and ``coverage_high`` on the extracted
        core at every corner
    * - S6

@@ -2,7 +2,7 @@
 set pair_w   7.81   ;# M1, M2 finger width (500 um in 64 fingers)
 set pair_nf  64     ;# fingers of each pair device, even
 set cc_side  42.0   ;# CC1, CC2
-set c1_side  20.0   ;# C1
+set c1_side  23.4   ;# C1
 set cg_side  20.0   ;# CG, CBF
 set cota_side 10.0  ;# COTA
 set unit     7.0    ;# bank unit capacitor
@@ -13,7 +13,7 @@ set rg_l     2.4    ;# RG1, RG2 (w 0.5)
 set rbank_l  20.0   ;# RA, RB (w 0.5)
 set rd_l     10.0   ;# RD (w 0.5)
 set rset_l   8.08   ;# RSET (w 1)
-set rbf_l    40.0   ;# RBF (w 0.5)
+set rbf_l    4.0    ;# RBF (w 0.5)
 
 # HELPERS
 proc fmt {v} {format %.3fum $v}
@@ -129,6 +129,15 @@ proc gdrop {name net {dx 0}} {
     rect metal1 [expr {$xg-0.13}] [expr {$yg - $s*0.08}] [expr {$xg+0.13}] [track $net]
     via 1 3 $xg [track $net]
     reach $net $xg
+}
+
+# Source of a mirror device down to the footer strap
+proc foot {name j} {
+    global yfoot
+    lassign [stripe $name] near far
+    set x [colx $name $j]
+    rect metal1 [expr {$x-0.13}] $far [expr {$x+0.13}] [expr {$yfoot - 0.2}]
+    via 1 2 $x $yfoot 0.13
 }
 
 proc rail {name j} {
@@ -271,6 +280,7 @@ foreach {s y} [list 1 $yrg1 -1 $yrg2] {
 # BIAS
 set yN [expr {$Y + 3.6}]
 set yP [expr {$Y + 17.2}]
+set yfoot [expr {$Y + 1.5}]
 array set yrail [list -1 [expr {$Y + 0.3}] 1 [expr {$Y + 22.1}]]
 set i 0
 foreach net {gate_bias en_b ota_mir ota_out ota_tail fb vref en} {
@@ -297,6 +307,7 @@ mos MLB -3.5 $yN sg13_lv_nmos 1 1 1
 mos MA1 -4.0 $yP sg13_lv_pmos 4 0.5 1
 mos MA2 -0.5 $yP sg13_lv_pmos 4 0.5 1
 mos MLA 1.5 $yN sg13_lv_nmos 1 1 1
+mos MFO -5.3 $yN sg13_lv_nmos 4 0.13 1
 mos MPOa 3.5 $yP sg13_lv_pmos 8 0.5 4 conn_gates 1
 mos MPR 8.3 $yP sg13_lv_pmos 8 0.5 4 conn_gates 1
 mos MPOb 13.1 $yP sg13_lv_pmos 8 0.5 4 conn_gates 1
@@ -323,11 +334,14 @@ drop MOFF 0 ota_out;    rail MOFF 1;  gdrop MOFF en 0.6
 drop MB 1 gate_bias;    rail MB 0;    rail MB 2
 rect metal1 -7.13 [lindex [stripe MB] 0] -6.87 [gatey MB]
 drop MT 0 ota_tail;     rail MT 1;    gdrop MT en_b
-drop MLB 0 ota_mir;     rail MLB 1
+drop MLB 0 ota_mir;     foot MLB 1
 rect metal1 [expr {[colx MLB 0]-0.13}] [expr {[lindex [stripe MLB] 0] - 0.2}] -3.5 [expr {[gatey MLB] + 0.08}]
 drop MA1 0 ota_out;     drop MA1 1 ota_tail;  gdrop MA1 vref -1.1
 drop MA2 0 ota_mir;     drop MA2 1 ota_tail;  gdrop MA2 fb 1.1
-drop MLA 0 ota_out;     rail MLA 1;   gdrop MLA ota_mir 1.2
+drop MLA 0 ota_out;     foot MLA 1;   gdrop MLA ota_mir 1.2
+foot MFO 1;              rail MFO 0;   gdrop MFO en -0.7
+# mirror footer strap in Metal2 under the NMOS row
+rect metal2 [expr {[colx MFO 1] - 0.19}] [expr {$yfoot - 0.19}] [expr {[colx MLA 1] + 0.19}] [expr {$yfoot + 0.19}]
 foreach d {MPOa MPR MPOb} net {gate_bias fb gate_bias} {
     foreach j {0 2 4} {drop $d $j $net}
     foreach j {1 3} {rail $d $j}
@@ -367,19 +381,21 @@ rect metal5 4.0 [expr {$Y + 22.0}] 5.0 [expr {$Y + 24.0}]
 via 1 5 4.5 [expr {$Y + 22.1}]
 
 # RBF, CBF and the vbank line
-res RBF 0 [expr {$Y + 36.4}] 90 0.5 $rbf_l
+# RBF lies along the top of the bias; its vref end stays at x = -20.28 under the vref landing
 set rbt [expr {$rbf_l/2 + 0.28}]
+set xrbf [expr {-20.28 + $rbt}]
+res RBF $xrbf [expr {$Y + 36.4}] 90 0.5 $rbf_l
 set ybank [expr {$Y + 37.6}]
-rect metal1 [expr {$rbt-0.2}] [expr {$Y + 36.4}] [expr {$rbt+0.2}] $ybank
-via 1 3 $rbt $ybank
-via 1 4 [expr {-$rbt}] [expr {$Y + 36.4}]
-rect metal4 [expr {-$rbt}] [expr {$Y + 36.15}] $xline(vref) [expr {$Y + 36.65}]
+rect metal1 [expr {$xrbf + $rbt - 0.2}] [expr {$Y + 36.4}] [expr {$xrbf + $rbt + 0.2}] $ybank
+via 1 3 [expr {$xrbf + $rbt}] $ybank
+via 1 4 [expr {$xrbf - $rbt}] [expr {$Y + 36.4}]
+rect metal4 [expr {$xrbf - $rbt}] [expr {$Y + 36.15}] $xline(vref) [expr {$Y + 36.65}]
 cap CBF [expr {-$xcg}] [expr {$Y + $cgp/2}] $cg_side
 via 3 6 19.3 [expr {$Y + 22.2}] 0.4
 rect metal6 18.45 [expr {$Y + 20.0}] 20.15 [expr {$Y + 23.05}]
 rect metal3 19.1 [expr {$Y + 22.2}] 19.5 $ybank
 set xlane 13.9
-rect metal3 [expr {-$xlane - 0.3}] [expr {$ybank - 0.2}] [expr {$rbt + 0.2}] [expr {$ybank + 0.2}]
+rect metal3 [expr {min(-$xlane, $xrbf + $rbt) - 0.3}] [expr {$ybank - 0.2}] 19.5 [expr {$ybank + 0.2}]
 
 # tracks and line landings
 reach en $xline(en)

@@ -16,6 +16,7 @@ module dcm_ctrl #(
 );
 
     logic [2:0] quiet_count;
+    logic       hold;
 
     // Both en low and rst_n low reload the start state. The clock stops with the LO
     // while en is low, so en acts asynchronously and every wake starts like the first.
@@ -24,18 +25,27 @@ module dcm_ctrl #(
     // The comparators decide on the rising edge and hold their result in a latch, so the
     // counter takes it on the falling edge, half a period later rather than a whole one.
     // While the precharge is still armed after a wake, a decision below the window steps a
-    // whole LSB. Afterwards every step is half an LSB, which settles within one clock period.
+    // whole LSB. Afterwards every step is half an LSB, and a step is followed by one clock
+    // without a step, so that the converter's output settles before the next decision counts.
+    // At the low codes of the fast corners the output takes longer than one clock period to
+    // settle, and a step at every clock overshot by two to three codes.
 
     // ACQUISITION AND TRACKING
     always_ff @(negedge clk or negedge clear_n) begin
         if (!clear_n) begin
             code <= 5'(START_CODE);
+            hold <= 1'b0;
         end else if (below && pre_en) begin
             code <= (code > 5'(MAX_CODE - 2)) ? 5'(MAX_CODE) : code + 5'd2;
+            hold <= 1'b0;
+        end else if (hold) begin
+            hold <= 1'b0;
         end else if (below && code < 5'(MAX_CODE)) begin
             code <= code + 5'd1;
+            hold <= 1'b1;
         end else if (above && !below && code > 5'(MIN_CODE)) begin
             code <= code - 5'd1;
+            hold <= 1'b1;
         end
     end
 

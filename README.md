@@ -8,30 +8,37 @@ enables binary-weighted converter modules. There is no LDO. The macro draws from
 rail, works from -20 to 85 C, and must wake within 200 ns between sensor bursts.
 
 ```
- vdd ──┬─────────────────┬──────────────────┬────────────────┐
-       │                 │                  │                │
-  ┌────┴─────┐   ┌───────┴───────┐   ┌──────┴──────┐  ┌──────┴──────┐
-  │ startup  │   │ converter     │   │ tspc_div2   │  │ comparator  │◄─ vref_lo, vref_hi
-  │ precharge│   │ noc, 5 modules│◄──┤ x4          ├─►│ x2, RC input│
-  │ and kick │   │ 2 cells each  │   │ LO/4, LO/16 │  └──────┬──────┘
-  └────┬─────┘   └───────┬───────┘   └──────▲──────┘         │ below, above
-       │    vlo (150 pF) │                  │         ┌──────▼──────┐
-       └────────┬────────┘                  │         │ dcm_ctrl    │◄─ en, rst_n
-                │ centre tap                │         │ (SV)        │─► code[4:0], pre_en
-      ┌─────────┴──────────┐      ┌─────────┴──┐      └─────────────┘
-      │ tank 2 nH, Q 10    │      │ lo_buffer  │
-      │ vco_core with bank ├─────►│            │
-      └──┬──────────────┬──┘      └────────────┘
+ vdd ──┬──────────────────┬─────────────────────┬──────────────────┐
+       │                  │                     │                  │
+  ┌────┴──────┐   ┌───────┴─────────┐   ┌───────┴────────┐  ┌──────┴──────┐
+  │ startup   │   │ converter       │◄──┤ divider        │  │ comparator  │◄─ vref_lo, vref_hi
+  │ precharge,│   │ noc I, noc Q,   │ I │ Johnson ring:  │  │ x2, RC input│
+  │ one kick, │   │ 5 modules of    │ Q │ I, Q at LO/4   ├─►│             │
+  │ run flag  │   │ 4 cells (I, Ib, │   │ LO/16 from I   │  └──────┬──────┘
+  └────┬──────┘   │ Q, Qb)          │   └───────▲────────┘         │ below, above
+       │          └───────┬─────────┘           │ clk_lo    ┌──────▼──────┐
+       │   vlo (150 pF)   │                     │           │ dcm_ctrl    │◄─ en, rst_n
+       └────────┬─────────┘              ┌──────┴──────┐    │ (SV)        │─► code[4:0], pre_en
+                │ centre tap             │ lo_buffer   │    └─────────────┘
+      ┌─────────┴──────────┐             │ arm from    │
+      │ tank 2 nH, Q 10    ├────────────►│ startup     │
+      │ vco_core with bank │             └─────────────┘
+      └──┬──────────────┬──┘
        lo_p           lo_n ◄── band[4:0]
 ```
 
-The design follows the plan in the Agrilo architecture note, with the changes that its review
-asked for (see `doc/design_review.rst`). Three changes are our own and are described in the
-design notes in `doc/notes/`. The converter has a fifth module of half an LSB, so the DCM code is
-five bits in half-LSB units. The VCO gates are coupled through capacitors and biased near
-threshold, because the directly cross-coupled pair would not start at slow_cold. The counter
-takes each comparator decision half a clock after it is made and, once the wake is over, may
-step at every clock.
+The design follows the second revision of the plan in the Agrilo architecture note, with the
+changes that its reviews asked for (see `doc/design_review.rst`, cases DR1 to DR10, R1 to R3 and
+S1 to S10). The converter runs in four phases: a Johnson ring of two TSPC flip-flops gives I and
+Q at LO/4, one LO period apart, and each module holds an I pair and a Q pair of cells, so the
+ripple at 2 f_sw cancels and what remains sits at the LO frequency. Four changes are our own and
+are described in the design notes in `doc/notes/`. The converter has a fifth module of half an
+LSB, so the DCM code is five bits in half-LSB units. The VCO gates are coupled through
+capacitors and biased by a reference loop that forces `vref_lo` across a resistor, because the
+directly cross-coupled pair would not start at slow_cold. The counter takes each comparator
+decision half a clock after it is made and, once the wake is over, steps at most every second
+clock. The start-up block kicks the tank once, and a flag that only `en` clears stops the kick as
+soon as the divider has run.
 
 ## Results
 
@@ -114,15 +121,18 @@ trapezoidal rule at reltol 1e-3 with KLU, a 10 ps step limit and a short list of
 ## Running it
 
 The project needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, xschem, Icarus Verilog, Python 3 with numpy, scipy and matplotlib, and `signoff`,
-the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
+`$PDK_ROOT` (`ihp-sg13g2`), xschem, Magic and KLayout for the layout, Icarus Verilog, Python 3
+with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, klayout), and
+`signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the netlists and the logic, runs the loop bench at the typical corner (both band ends), prints its figures and writes `doc/plots/loop_vlo.png` and `doc/plots/loop_lo.png` |
-| `make test` | runs the measurement tests (spur and wake-up readers, worst-case picker, waveform reader) |
+| `make` | netlists of every cell, the logic, the core's layout (`build/layout/vco_core.gds`) and its extraction with the fingers merged (`build/extracted/vco_core_merged.spice`) |
+| `make loop` | the loop bench at the typical corner (both band ends), its figures and `doc/plots/loop_vlo.png`, `doc/plots/loop_lo.png` |
+| `make test` | the measurement tests (spur and wake-up readers, worst-case picker, waveform reader, kick count, stress reader, band-step reader) |
 | `bash .ci/run` | what CI runs: installs the Python packages, builds, tests, then `signoff run` on each configuration in `signoff/` and prints the pending list |
+| `make outside` | the runs outside CI, one target each: `band-sweep`, `delayed-clock`, `mismatch-corners`, `crossings`, `band-steps`, `pdown-presets`; their results are in the design notes |
 
 A single bench at one corner runs with `signoff sim signoff/agrilo.toml BENCH --corner typical`.
 Add `--samples 0` to the loop bench to skip the mismatch samples.
@@ -132,10 +142,11 @@ Add `--samples 0` to the loop bench to skip the mismatch samples.
 | folder | contents |
 |---|---|
 | `cells/` | xschem schematics of the leaf cells |
-| `spice/` | hand-written SPICE above the leaves: module, converter, macro top, tank model |
+| `spice/` | hand-written SPICE above the leaves: divider, module, converter, macro top, tank model |
 | `rtl/` | `dcm_ctrl` and its d_cosim wrapper |
-| `benches/` | ngspice benches |
-| `measure/` | spur, wake-up and waveform measurement code, and the loop plots |
+| `layout/` | the Magic script of the VCO core, its extraction configuration and the finger merger |
+| `benches/` | ngspice benches, and the corners of the range crossings |
+| `measure/` | measurement code for the benches, and the plots |
 | `tests/` | measurement tests, their input cases and the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |

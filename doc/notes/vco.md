@@ -263,12 +263,13 @@ The core now takes its gate bias from a reference loop, couples its gates more s
 | XRG1, XRG2 | rppd 0.5 x 2.4 um (1.3 kohm) | gate feed |
 | XMB, XCG | 10 / 0.13 um diode, 20 um square | gate bias diode at the pair length, decoupling |
 | XMT, XMA1, XMA2, XMLA, XMLB, XCOTA | 4/1, 4/0.5, 1/1 um, 10 um square | reference amplifier, input at `vref_lo` |
+| XMFO | 4 / 0.13 um | footer of the amplifier's mirror, open in power-down |
 | XMPR, XRSET, XMPO | 32/0.5 um, rppd 2.1 kohm, 64/0.5 um | 164 uA through RSET, mirrored twice into XMB (about 330 uA) |
-| XC1 | cap_cmim 20 um square | fixed tank capacitor, centres the band of the extracted core |
+| XC1 | cap_cmim 23.4 um square | fixed tank capacitor, centres the band of the extracted core |
 | XCAk, XCBk, XMSk | 7 um square per side, 36 um switch in 5 fingers, both times 2^k | bank bit k |
 | XRAk, XRBk | rppd about 10 kohm | switch node bias from vbank |
 | XRDk, XCDk | rppd about 5 kohm, 12 um square times 2^k | switch gate feed and AC ground |
-| XRBF, XCBF | rppd about 21 kohm, 20 um square | vbank, a filtered copy of `vref` |
+| XRBF, XCBF | rppd about 2.1 kohm, 20 um square | vbank, a filtered copy of `vref` |
 
 ### Why
 
@@ -276,9 +277,9 @@ The core now takes its gate bias from a reference loop, couples its gates more s
 - **Bias current that does not follow the rail.** The first-cut bias (rppd from the rail into the diode) gave 0.606 V at typical but only 0.622 V at slow_cold and 0.577 V at slow_hot, because its current falls by a third at the 1.0 V rail. A fixed current of 300 uA into the same diode gave 0.615, 0.687, 0.644 and 0.583 V at typical, slow_cold, slow_hot and fast_cold (operating point, schematic), which is the profile the swing asks for. The reference amplifier forces `vref_lo` across RSET, so the diode current depends only on `vref_lo` and the rppd corner (plus or minus 10 percent).
 - **Coupling share.** Case S3 asked for a share near 0.5 with a run-level bias near V_on + k `vlo`. Simulation showed this to be wrong for this core: with the coupling capacitors at 24 um (share about 0.5), the best swing at slow_hot, band 31 over the whole bias sweep was 2.40; at 28 um (0.58) 2.53; at 42 um (0.72) 2.73 at 0.65 V. Because the swing peaks at 0.6 to 0.7 V, the bias never goes near V_on + k `vlo` (0.85 V), and the gate peaks at 1.24 V at slow_cold and 0.41 V (coverage bench, schematic). The gate bias is therefore not switched between an idle and a run level.
 - **Gate feed.** 3 kohm gate resistors gave 0.03 more swing at slow_hot than 0.6 kohm, but the gates then took about 10 ns to follow the bias, and a kick at slow_hot found them 0.2 V low and failed (loop bench, schematic core, old converter). 1.3 kohm keeps most of the gain.
-- **Bank bias (case S4).** The switch nodes go to `vbank` through 10 kohm in both states. With the nodes biased from `vlo` itself the pushing at slow_cold, band 31 reached 600 MHz/V, because the on-resistance of a switch biased from `vlo` moves with `vlo`. `vbank` is `vref_lo` through a 21 kohm and 0.6 pF filter, which draws no DC current from the reference.
+- **Bank bias (case S4).** The switch nodes go to `vbank` through 10 kohm in both states. With the nodes biased from `vlo` itself the pushing at slow_cold, band 31 reached 600 MHz/V, because the on-resistance of a switch biased from `vlo` moves with `vlo`. `vbank` is `vref_lo` through a 2.1 kohm and 0.6 pF filter, which draws no DC current from the reference. The first cut used 21 kohm; see "Wake drift at the slow corners" below.
 - **Switch gates.** With the band pins driving the switch gates through 1 kohm, the gate of an on switch rode up with the tank's common mode to 1.35 V at 1.2 V (gate to bulk of XMS4), and the band moved by 3 percent with the driver's impedance. Each gate is now fed through about 5 kohm and held at AC ground by its own MIM capacitor (12 um square per unit), which keeps it at the pin's level.
-- **Band centre.** With the bias and the bank fixed, the bank unit grew from 6 to 7 um and the switch from 13.5 to 36 um per unit, and C1 shrank from 27 to 20.5 um, to reach 2.60 GHz at slow_cold, code 0 and 2.38 GHz at fast_cold, code 31 before drawing. After the layout, C1 went to 20 um to balance the two margins of the extracted core (see Layout).
+- **Band centre.** With the bias and the bank fixed, the bank unit grew from 6 to 7 um and the switch from 13.5 to 36 um per unit, and C1 shrank from 27 to 20.5 um, to reach 2.60 GHz at slow_cold, code 0 and 2.38 GHz at fast_cold, code 31 before drawing. After the first layout, C1 went to 20 um to balance the two margins of the extracted core (see Layout), and after the second extraction to 23.4 um (see the closing pass).
 
 ### Figures
 
@@ -311,6 +312,37 @@ The phase-noise estimate (`benches/pn.sp`, extracted core, band 31, 0.37 V, same
 - **Bias bench read the wrong operating point.** The AC analysis of the first core bias bench showed a gain of 0.001 from the reference, because the operating point took `en` from its waveform at time zero, where it is low. `en` now has a DC value.
 - **pn bench.** The second noise analysis, on the switch copy, did not converge after the transient until the transient's state was dropped with `reset`, and `alter` on the switch's gate source was lost by `reset`; the gate level is now an `alterparam`. A WHEN measure at the exact tank impedance peak found no crossing; the peak frequency is now the middle of the two crossings of 99.9 percent of it.
 
+## Core, closing pass
+
+Three changes came after the first layout: a shorter bank bias filter, a larger C1 and a footer in the bias amplifier. The figures below come from `signoff sim signoff/vco_core.toml coverage` on the extracted core of this pass (schematic `lo_buffer`), run on 2026-12-21 at the four corners.
+
+| corner, `vlo` | f_low_ghz | f_high_ghz | pushing_mhz_per_v | stress_v |
+|---|---|---|---|---|
+| typical, 0.33 | 2.2023 | 2.6702 | 94 | 1.216 |
+| typical, 0.41 | 2.2076 | 2.6785 | 115 | 1.219 |
+| slow_cold, 0.33 | 2.1435 | 2.6068 | 139 | 1.170 |
+| slow_cold, 0.41 | 2.1540 | 2.6166 | 124 | 1.283 |
+| slow_hot, 0.33 | 2.1352 | 2.6117 | 93 | 1.120 |
+| slow_hot, 0.41 | 2.1423 | 2.6196 | 104 | 1.237 |
+| fast_cold, 0.33 | 2.2818 | 2.7329 | 96 | 1.218 |
+| fast_cold, 0.41 | 2.2875 | 2.7417 | 126 | 1.222 |
+
+Code 31 reaches at most 2.2875 GHz (72 MHz under the row) and code 0 at least 2.6068 GHz (87 MHz over it). Pushing stays under 150 MHz/V at every corner, and the highest stress is 1.283 V.
+
+### Wake drift at the slow corners
+
+In the first loop runs on the extracted core, the wake at slow_cold and slow_hot, band 31, took 229 and 218 ns. The LO frequency fell by about 100 MHz over 250 ns after the precharge. The precharge steps the tank's common mode, which reaches the switch nodes through the bank capacitors, and those nodes returned to `vbank` through RBF (21 kohm) against about 5 pF of bank and filter capacitance, a time constant near 100 ns. While the frequency drifted, the VCO current and with it `vlo` drifted too, and the counter kept stepping. With RBF at 2.1 kohm the time constant is about 10 ns: the wake took 169 ns at slow_cold and 133 ns at slow_hot, band 31 (scratch loop runs on the extracted core, C1 20 um, RBF 2.1 kohm with a 40 um CBF, with the tracking rule of the DCM loop notes). RBF still keeps the reference's source away from the switch nodes, with its pole near 15 MHz.
+
+### Band centre after the second extraction
+
+The core was extracted again in this pass, and with the same script and C1 (20 um) code 31 reached 2.3788 GHz at fast_cold and 0.41 V, over the 2.36 GHz row, and code 0 2.776 GHz at slow_cold and 0.33 V. On the schematic the same bench gave 2.755 GHz at slow_cold, code 0 (`signoff sim signoff/vco_core.toml coverage --schematic`), so the extracted core now runs about 1 percent above its schematic, where the first layout pass had found it 2.6 to 5.9 percent below. The extracted transistors carry `pre_layout=0`, which drops the model's own estimate of the overlap capacitance that the extraction replaces; the wiring capacitance is the same as before (lo_p 179 fF, lo_n 182 fF). We have not found what differed in the first pass's build, and the shift table under Layout is kept as that pass's record. C1 went from 20 to 21.6 um (f_low 2.3363 GHz at fast_cold, margins 24 and 176 MHz) and then to 23.4 um, which balances the two margins.
+
+### Failures met, closing pass
+
+- **Power-down current.** The pdown bench with the ring preset (`make pdown-presets`, fast_cold at 85 C) read 787 uA in all four ring states. Splitting the rail per block in a scratch copy of the deck showed 721 uA in the LO buffer and 60 uA in the core. In the buffer, both first stages rest high with `en` low, so both second-stage outputs rest low and the weak cross-coupled inverters each fight the other side's second stage. In the core, MOFF pulls the amplifier output to the rail, and current then flowed back through MA1 into the tail and through MA2 into the mirror diode. The buffer now has PMOS headers on the cross-coupled pair, switched by a local `en_b`, and the core has a footer under the mirror. The same bench then read 6.52 uA (`signoff sim signoff/agrilo.toml pdown --corner fast_cold --at temp=85`, schematic cells, extracted core).
+- **Shorter RBF on the layout.** Shortening RBF in place moved its `vref` end onto the `en` line, and LVS found `en` shorted to `vref` and `vss`. RBF now keeps its `vref` end where the long resistor had it, and the `vbank` line reaches its other end.
+- **Footer gate on a drain drop.** The footer's gate drop first landed on the Metal2 drop of MPOa to `gate_bias`, and LVS found `en` shorted to `gate_bias`. It now steps 0.7 um to the left, clear of the vref via of MA1.
+
 ## Start-up and LO buffer, four-phase revision
 
 ### Start-up
@@ -339,7 +371,7 @@ The first stage is the AC-coupled self-biased inverter on each tank node, as bef
 
 ## Layout
 
-The core is drawn by the Magic script `layout/vco_core.tcl` (`make layout`, output in `build/layout/`). Every device comes from the kit's Magic generators, and the wiring is painted by hand. The cell is 162.6 x 232.9 um, and the lvs check gives an area of 37,870 um2, of which about 12,400 um2 is MIM. `signoff run signoff/vco_core.toml` runs the kit's DRC deck, LVS against the schematic netlist less CW1 and CW2, and the coverage bench on the extracted core with the schematic of `lo_buffer`.
+The core is drawn by the Magic script `layout/vco_core.tcl` (`make layout`, output in `build/layout/`). Every device comes from the kit's Magic generators, and the wiring is painted by hand. The cell is 162.6 x 235.8 um, and the lvs check gives an area of 38,341 um2 (closing pass, C1 23.4 um), of which about 12,500 um2 is MIM. `signoff run signoff/vco_core.toml` runs the kit's DRC deck, LVS against the schematic netlist, and the coverage bench on the extracted core with the schematic of `lo_buffer`.
 
 ![vco_core layout](../plots/vco_core_layout.png)
 
@@ -367,6 +399,8 @@ The core is drawn by the Magic script `layout/vco_core.tcl` (`make layout`, outp
 - Extracted wiring capacitance: lo_p 179.4 fF and lo_n 182.7 fF, gate_p 79.5 fF and gate_n 79.4 fF. The 3.3 fF difference on the tank nodes is the bottom plate of C1, which is on lo_n.
 
 ### Frequency shift after extraction
+
+This is the record of the first layout pass, with C1 20.5 um. The second extraction did not reproduce it (see "Band centre after the second extraction" above).
 
 The schematic figures come from `signoff sim signoff/agrilo.toml coverage` (schematic netlist with the 30 fF wire estimates CW1 and CW2). The extracted figures come from `signoff run signoff/vco_core.toml` (extracted core, schematic `lo_buffer`). The schematic is the one with the reference-loop bias and the filtered switch gates.
 
@@ -400,6 +434,5 @@ Both coverage rows hold on the extracted core: code 31 reaches at most 2.2752 GH
 
 - The cell is about 40 percent empty. Its width is set by the 42 um coupling capacitors at the ends of the 70 um pair row, and its height by the gate filter units (4,460 um2 of MIM). A two-row pair with the coupling capacitors above its ends would save about a quarter of the area. We have not drawn it.
 - The extraction is capacitance only. The resistance of the pair bands (Metal2 and Metal3, 70 um long) and of the tank straps is not in any run.
-- The schematic still carries CW1 and CW2. Until they go, LVS compares against `build/layout/vco_core_drawn.spice`, which the `layout` target writes without them.
 - The pair fingers are drawn 7.81 um wide, because 500/64 um is off the 5 nm grid. LVS accepts the 0.03 percent difference.
-- `lo_buffer` has no layout, so the coverage rows are judged as "met on the schematic" and the spec check fails until they stand in the pending list or the buffer is drawn.
+- `lo_buffer` has no layout, so signoff judges the coverage rows of `signoff/vco_core.toml` as met on the schematic only, and they stand in `signoff/pending` until the buffer is drawn.
