@@ -31,6 +31,7 @@ alter vb1 dc = $&v_n1
 alter vb2 dc = $&v_n2
 alter vb3 dc = $&v_n3
 alter vb4 dc = $&v_n4
+delete all
 resume
 write band_step.raw
 rusage totcputime

@@ -100,7 +100,11 @@ with the run.
      - A fifth converter module of half an LSB, run in antiphase like the others. The code
        is 5 bits in half-LSB units and the start code is 6. The counter steps a whole LSB
        while the precharge is armed after a wake and a half LSB afterwards.
-     - pending, a sweep of all 32 band codes at fast_cold with comparator offsets
+     - the sweep of all 32 band codes at fast_cold with comparator offsets (``make
+       band-sweep``) is not run and stands in the pending list. The loop at fast_cold, band 0
+       met the case on the first extracted core: code 4 settled under the window and code 5
+       over it. It settles at code 5 inside the window since C1 was recentred (integration
+       notes, DCM loop).
    * - R3
      - Frequency coverage is judged on the schematic while the specification asks for the
        extracted core.
@@ -176,7 +180,9 @@ with the run.
      - serious
      - The integration settings are taken from a measured error budget against a fine
        reference run, and each long run is timed.
-     - CPU time of each long run and the wall time of CI, in the README
+     - CPU time of each long run and the wall time of CI, in the README. The error budget
+       against the fine reference run is in the integration notes; the 1.22 GHz sideband and
+       the run times miss it and stand in the pending list.
    * - S9
      - The leaf schematics are netlists drawn as symbol grids.
      - serious

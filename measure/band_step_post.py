@@ -13,6 +13,7 @@ from measure.rawfile import read_raw, signal
 from measure.spectrum import crossings, mean_frequency
 
 SETTLE_SPAN = 25e-9
+MIN_AFTER = 90e-9
 
 
 def measure(waves):
@@ -25,6 +26,8 @@ def measure(waves):
     if moves.size != 1:
         raise ValueError(f"expected one move of band4, found {moves.size}")
     t_step = moves[0]
+    if t[-1] - t_step < MIN_AFTER:
+        raise ValueError(f"the record ends {(t[-1] - t_step) * 1e9:.1f} ns after the band move")
     after = t >= t_step
     tail = t >= t[-1] - SETTLE_SPAN
     before = (t >= t_step - SETTLE_SPAN) & (t < t_step)

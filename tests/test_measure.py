@@ -208,6 +208,13 @@ def test_band_step_inside_the_window_reports_no_time_outside():
     assert band_step(band_step_record(0.02))["outside_window_ns"] == 0.0
 
 
+def test_band_step_record_cut_at_the_move_fails():
+    waves = band_step_record(0.02)
+    keep = waves["time"] <= 201e-9
+    with pytest.raises(ValueError, match="after the band move"):
+        band_step({name: values[keep] for name, values in waves.items()})
+
+
 # WORST-CASE PICKER
 
 @pytest.mark.parametrize("order", [("slow_hot", "fast_cold"), ("fast_cold", "slow_hot")])

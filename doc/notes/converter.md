@@ -40,6 +40,8 @@ The core of the four-phase revision draws 8.5 to 9.7 mA at band 31 at the slow c
 
 These come from `benches/converter.sp` at code 31 with a 60 ohm load (schematic). The overhead at code 31 grew with the switches, but the loop settles at a lower code for the same current, so the drive power at the operating point changes little. The 2 f_sw tone rose from under 0.05 mV to about 0.5 mV, which we have not traced; it is still a tenth of what the 1.22 GHz spur allows.
 
+Switches at 1.25 times the half cell were tried against the limit cycle at fast_cold, band 0 (see the integration notes, DCM loop). With the recentred core they settled at code 28 at slow_cold and slow_hot, band 31, three codes from the top, and put `vlo` at the bottom of the window at fast_cold, band 0, so the 1.5 times switches stay.
+
 ## Four phases: failures
 
 - **Dead-time spread.** The phase generator with its core halved (5 um NOR PMOS, 0.5 um NMOS, 2.4 kohm of rppd in the feedback) gave 46 ps at fast_cold and 103 ps at slow_cold, on a scratch bench with the divider, both phase generators and 31 driver units on each bus. Sixteen variants of NOR size, rppd length and a MIM load on the delayed node kept a spread of 2.0 to 2.7 between those corners, where the 40 to 80 ps window allows at most 2.0, and the one variant at 2.0 ran at 63 to 127 ps. The delayed node was detected by the NOR itself, whose series PMOS then took most of the delay (139 ps against 50 ps from x2d to x1 at slow_cold and fast_cold), and whose threshold moves with the corner. We now cross-couple the NOR pair directly and put the delay into the first phase inverter, which pulls down through a 4 um NMOS into rppd. ph1_n then falls as an RC into the threshold of the second inverter, which stays near half the rail, so the delay spreads only with the rppd and the gate capacitance. 3.8 um of rppd gave 44.7 to 67.7 ps over the four corners.

@@ -13,6 +13,24 @@ These are the failures met while putting the blocks together into the macro and 
 - **Loop run too slow.** With gear integration at reltol 1e-4 and a 4 ps step limit, 80 ns of the macro took 8.6 CPU-minutes (38,000 time points, 3 iterations each, about 4 ms of device evaluation per iteration for about 400 PSP transistors). Trapezoidal integration at reltol 1e-3 with KLU and a 10 ps limit took 2.3 minutes for the same 80 ns, and moved the LO by 0.1 percent and the settled code not at all.
 - **Operating point at -20 C.** With KLU, the operating point failed at slow_cold and fast_cold with a singular matrix. A 10 Gohm shunt on every node (`rshunt=1e10`) fixes it.
 
+## Simulation time, four phases
+
+With four phases the converter carries twice the cells and drivers of the two-phase design, and the loop benches now simulate the extracted core with its 361 wiring capacitors. A loop run took 19 to 34 CPU-minutes on the first extracted core and 35 to 45 CPU-minutes in this pass's scratch runs, where eight to ten runs shared the eight cores; fast_cold is always the slowest. The settings stay at the trapezoidal rule, reltol 1e-3, KLU and a 10 ps step limit.
+
+- **Profile.** On a 60 ns piece of the loop run at typical (scratch deck, first extracted core), ngspice took about 30,000 Newton iterations at about 7.7 ms each. reltol 2e-3 cut the iterations by about 20 percent. A 20 ps step limit, looser vntol and trtol, and gear integration gave no gain, and gear was slower.
+- **Coarse settings.** reltol 2e-3 with a 20 ps limit, against the present settings on the same run, moved the LO by -0.12 percent and the 610 MHz sideband by 1.5 dB, more than the 0.5 dB that the budget allows, so the coarse settings were not taken.
+- **Error budget.** The reference run used the trapezoidal rule at reltol 1e-4 with a 2 ps step limit (typical, band 0, scratch copy of this pass's design with C1 at 20 um; about 93 CPU-minutes). Against it the present settings, on the same design, gave:
+
+| figure | fine reference | present settings | difference | budget |
+|---|---|---|---|---|
+| f_lo_ghz | 2.84506 | 2.83956 | -0.19 percent | 0.2 percent |
+| spur_610_dbc | -59.73 | -59.70 | 0.03 dB | 0.5 dB |
+| spur_1220_dbc | -84.25 | -78.64 | 5.6 dB | 0.5 dB |
+| t_wake_ns | 148.0 | 142.7 | -5.3 ns | |
+| drain_peak_v | 1.3171 | 1.3169 | | |
+
+The LO frequency and the 610 MHz sideband are inside the budget. The 1.22 GHz sideband is not: at about -80 dBc, 35 dB under its row, it sits in the integration noise of the present settings. A run at the reference settings costs more than twice the CPU time, so the settings stand, and the miss is listed in `signoff/pending` with the run times.
+
 ## LO buffer
 
 - **Divider stalls at slow_hot.** At slow_hot, band 31, the LO started with about 0.85 V of drain swing while `vlo` sat near 0.29 V, but the plain inverter on `lo_p` gave a clock that reached only 0.28 V at its low end, and the TSPC chain passed about one edge in eight. The converter then barely ran and `vlo` never reached the window. The buffer is now AC-coupled through 150 fF and self-biased at its threshold by a 20 kohm rppd, with a second inverter to square the edges and an enable that holds both stages low in power-down. It divides correctly from 0.6 V of swing at slow_hot to 1.3 V at fast_cold.
@@ -23,6 +41,14 @@ These are the failures met while putting the blocks together into the macro and 
 - **Slow return after overshoot.** With a step at most every second clock in tracking, the return from the overshoot took about 50 ns. With half-LSB steps the plant settles within one comparator period (about 2 to 4 ns of R_out C_out with the VCO load in parallel, and 1.6 ns of input filter), so tracking now steps at every clock.
 - **Supply creep.** At typical, band 0, `vlo` crept from 0.376 to 0.394 V at a fixed code over 225 ns, and the code changed once in the settled record. The VCO gate bias (1.5 uA into 10 pF) recovered from its start-up disturbance over hundreds of ns. The bias is now a stiffer mirror switched by `en` (see the VCO notes), and the code no longer moves in the record at typical.
 - **Acquisition cut short.** At slow_cold, band 31, the first comparator decision after the LO started found `vlo` near the precharge level and not below the window, which ended the whole-LSB acquisition at once. The counter then climbed half an LSB per clock and the wake took 224 ns. Whole-LSB steps now apply whenever a decision is below while the precharge is still armed, which is the wake phase that the logic already tracks.
+
+## DCM loop, four phases
+
+- **Limit cycle at fast_cold, band 0.** On the extracted core with C1 at 20 um, the loop at fast_cold, band 0 never settled: the code ran between 3 and 7 and `vlo` between 0.318 and 0.412 V, with 20 code changes in the record (loop bench, first run of this pass). The comparators' decisions, read clock by clock, showed two causes. With a step at every clock, the counter took two or three steps before the output had moved, because at code 4 to 6 the converter's output resistance is high and `vlo` settles over more than one comparator period. And at code 4 the output settles under the window (about 0.335 V) while at code 5 it settles above it (about 0.396 V): at the 1.2 V rail, one half-LSB step near code 4 moves `vlo` by about 60 mV, more than the 50 mV window.
+- **Attempt 1, weaker switches.** The converter's switches, boost devices and drivers at 1.25 times the half cell in place of 1.5 times (scratch copy, same core). At fast_cold, band 0 the code ran between 4 and 6, with 12 changes in the record.
+- **Attempt 2, a step at most every second clock.** After each tracking step the counter lets one clock pass without a step. With the 1.5 times converter and C1 at 20 um, fast_cold, band 0 then changed its code only between 4 and 5 (3 changes in the record, `vlo` 0.336 to 0.398 V): what remained was the quantization alone. The other seven runs kept their wake times (54 to 169 ns) and settled with no change. The rule is in `dcm_ctrl`.
+- **Attempt 3, the band recentred.** With C1 at 23.4 um (see the VCO notes), the LO at fast_cold, band 0 runs 5.5 percent lower (2.738 GHz), and so does f_sw, which raises the converter's output resistance at each code. Code 5 then lands at 0.373 to 0.380 V, inside the window, and the run settles with no change and a wake of 98 ns (scratch copy with the final design). The same with the 1.25 times converter settled at code 5 but at 0.345 to 0.352 V, at the bottom of the window, so the 1.5 times converter stays.
+- The step near the bottom of the code range is still close to the window at the 1.2 V rail. Whether some code lands inside the window at every band of fast_cold is what the band sweep outside CI is for (design review, case R2); it has not been run (see `signoff/pending`).
 
 ## Power-down
 
