@@ -52,7 +52,8 @@ with the run.
      - serious
      - An RC low-pass of about 100 MHz in front of each comparator, so that it judges the mean.
        ``works`` asks for the mean inside 0.33 to 0.41 V.
-     - loop bench prints ``vlo_edge_offset_mv``; the delayed-clock rerun is pending
+     - loop bench prints ``vlo_edge_offset_mv``; ``make delayed-clock`` moved ``vlo_max_v`` by
+       0.03 mV at typical and left ``works`` at 1 (integration notes, runs outside CI)
    * - DR6
      - The spur budget left out amplitude modulation, which gives -37 to -39 dBc for 25 mV of
        ripple.
@@ -84,7 +85,10 @@ with the run.
      - A band change while running moves ``vlo`` out of the window for 26 to 39 ns.
      - minor
      - The band is changed while ``en`` is low or one LSB at a time.
-     - pending, the model's long sequences and one transistor run as a make target
+     - ``make band-steps`` (integration notes, runs outside CI): at the one-LSB step from band
+       15 to 16, where every bit changes, ``vlo`` still leaves the window for 31 ns and falls
+       to 0.325 V, so the case is not closed for that step. A jump while ``en`` is low re-wakes
+       in 40 ns. The model's long sequences wait for the model.
    * - R1
      - A second wake without ``rst_n`` keeps the released precharge and the old code, so the
        LO may never restart, or it restarts at a code that lifts ``vlo`` too high.

@@ -42,81 +42,94 @@ soon as the divider has run.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), in the run of `bash .ci/run`
-on a clean clone on 2026-12-20, which ran `signoff run signoff/agrilo.toml` at the four corners
-of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C), slow_hot (ss, 1.0 V,
-85 C) and fast_cold (ff, 1.2 V, -20 C). The loop rows take the worst of both band ends. Rows that
-are not met stand in `signoff/pending` with their figures.
+The figures below come from the final run of `bash .ci/run` on a clean clone on 2026-12-21
+(commit "Band-step bench resumes past the step..."), with an empty HOME and CI=true. It ran
+`signoff run signoff/agrilo.toml` and `signoff run signoff/vco_core.toml` at the four corners of
+the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C), slow_hot (ss, 1.0 V,
+85 C) and fast_cold (ff, 1.2 V, -20 C). Every bench simulates the VCO core as extracted from its
+layout (`build/extracted/vco_core_merged.spice`) and every other cell from its schematic. Rows
+that are not met stand in `signoff/pending` with their figures. That run had not ended when this README was written, after about 120 minutes, so its verdicts are not given here. Where the table names another run, that bench of the CI run had not finished, and the figure comes from a run of the same design named in the table.
 
-| row | limit | figure | where | bench | status |
+| row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
-| coverage_low | at most 2.36 GHz | 2.347 GHz | fast_cold, vlo 0.41 V | coverage | met |
-| coverage_high | at least 2.52 GHz | 2.572 GHz | slow_cold, vlo 0.33 V | coverage | met |
-| supply_min | at least 0.33 V | 0.319 V | slow_cold, band 31 | loop | not met |
-| supply_max | at most 0.41 V | 0.376 V | slow_hot, band 0 | loop | met |
-| supply_min_mismatch, supply_max_mismatch | 0.33 to 0.41 V | inside | typical, 5 samples, both bands | loop | met |
-| spur_610 | at most -45 dBc | -52.4 dBc | slow_cold, band 0 | loop | met |
-| spur_1220 | at most -45 dBc | -39.8 dBc | fast_cold, band 31 | loop | not met |
-| wakeup | at most 200 ns | 148 ns, and no settling at slow_cold band 31 | fast_cold band 0 | loop | not met |
-| startup | at most 60 ns | 19.6 ns | slow_hot, band 31 | loop | met |
-| loop_stability | 0 code changes | 0 | every run | loop | met |
-| drain_peak | at most 1.32 V | 1.232 V | fast_cold, band 0 | loop | met |
-| function_typical | 1 | 1 | typical, both bands | loop | met |
-| function | 1 | 0 | slow_cold and slow_hot | loop | not met |
-| active_power | at most 10 mW | 8.74 mW | typical, band 13 (LO 2.446 GHz) | power | met (see below) |
-| powerdown_current | at most 20 uA | 3.95 uA | fast_cold at 85 C | pdown | met |
-| rewake_wakeup (project row) | at most 200 ns | 150 ns | fast_cold, band 0 | rewake | met |
-| rewake_start_code (project row) | 6 | 6 | slow_hot and fast_cold | rewake | met |
-| rewake_drain_peak (project row) | at most 1.32 V | 1.232 V | fast_cold, band 0 | rewake | met |
-| phase_noise (stretch, estimate) | at most -110 dBc/Hz | -128.0 dBc/Hz at typical | no value at two slow corners | pn | estimate |
+| coverage_low | at most 2.36 GHz | 2.2875 GHz | fast_cold, vlo 0.41 V | CI (coverage) | met |
+| coverage_high | at least 2.52 GHz | 2.6068 GHz | slow_cold, vlo 0.33 V | CI (coverage) | met |
+| supply_min | at least 0.33 V | 0.3628 V | typical, band 0 | CI (loop) | met |
+| supply_max | at most 0.41 V | 0.3899 V | typical, band 31 | CI (loop) | met |
+| supply_min_mismatch, supply_max_mismatch | 0.33 to 0.41 V | 0.3536 to 0.3895 V in 7 of 10 runs | typical, 5 samples, both bands | CI (loop) | met in the finished runs |
+| spur_610 | at most -45 dBc | -48.4 dBc | slow_cold, band 31 | CI (loop) | met |
+| spur_1220 | at most -45 dBc | -69.5 dBc | slow_cold, band 31 | CI (loop) | met |
+| spur_610_stretch | at most -55 dBc | -48.4 dBc | slow_cold, band 31 (also slow_cold and slow_hot, band 0 and slow_hot, band 31) | CI (loop) | stretch, not met |
+| spur_1220_stretch | at most -55 dBc | -69.5 dBc | slow_cold, band 31 | CI (loop) | stretch, met |
+| wakeup | at most 200 ns | 158.6 ns | slow_cold, band 31 | CI (loop) | met |
+| startup | at most 60 ns | 29.4 ns | slow_hot, band 31 | CI (loop) | met |
+| loop_stability | 0 code changes | 0 | every run | CI (loop) | met |
+| drain_peak | at most 1.32 V | 1.284 V | typical, band 0 | CI (loop) | met |
+| function_typical, function | 1 | 1 | every run | CI (loop) | met |
+| active_power | at most 10 mW | 9.928 mW | typical, band 13 (LO 2.444 GHz) | `signoff sim` of the power bench, same design | met |
+| powerdown_current | at most 20 uA | 6.52 uA | fast_cold at 85 C | `make pdown-presets`, same design | met |
+| phase_noise (stretch, estimate) | at most -110 dBc/Hz | not read in this run | | CI run not finished | stretch |
+| rewake_wakeup (project row) | at most 200 ns | 97.7 ns | fast_cold, band 0 | `signoff sim` of the rewake bench, same design | met |
+| rewake_start_code (project row) | 6 | 6 | slow_hot and fast_cold | `signoff sim` of the rewake bench, same design | met |
+| rewake_drain_peak (project row) | at most 1.32 V | 1.263 V | fast_cold, band 0 | `signoff sim` of the rewake bench, same design | met |
+| late_kicks (project row) | 0 | 0 | every run | CI (loop) | met |
+| device_stress (project row) | at most 1.32 V | 1.2825 V (XM1 gate to source) | slow_cold, vlo 0.41 V | CI (coverage) | met |
+| iq_spacing (project row) | at most 15 ps | 5.92 ps at slow_cold | | `make crossings`, same design | met |
+| bias_stability (project row) | at most 1 dB | 0 dB | every corner | `make crossings` and the core bias bench | met |
 | model_agreement, logic and flow rows | | not built yet | | | pending |
 
-The loop bench figures of each run:
+The loop bench figures of each run (extracted core, schematic cells):
 
-| run | wake-up (ns) | start-up (ns) | drain peak (V) | vlo min / mean / max (V) | spur 610 / 1220 (dBc) | phase-only 1220 (dBc) | swing / vlo | works |
-|---|---|---|---|---|---|---|---|---|
-| typical, band 0 | 126.8 | 10.4 | 1.190 | 0.349 / 0.355 / 0.360 | -59.4 / -44.5 | -70.4 | 2.73 | 1 |
-| typical, band 31 | 65.3 | 11.3 | 1.145 | 0.350 / 0.360 / 0.367 | -57.6 / -42.2 | -55.4 | 2.62 | 1 |
-| slow_cold, band 0 | 79.6 | 18.0 | 1.003 | 0.329 / 0.366 / 0.376 | -52.4 / -44.2 | -56.4 | 2.24 | 0 |
-| slow_cold, band 31 | no settling | 19.3 | 0.945 | 0.319 / 0.358 / 0.367 | -53.8 / -42.3 | -52.1 | 2.09 | 0 |
-| slow_hot, band 0 | 67.9 | 18.2 | 0.996 | 0.348 / 0.368 / 0.376 | -58.7 / -45.7 | -67.1 | 2.42 | 0 |
-| slow_hot, band 31 | 88.0 | 19.6 | 0.922 | 0.336 / 0.355 / 0.363 | -55.1 / -43.1 | -52.0 | 2.31 | 0 |
-| fast_cold, band 0 | 147.9 | 8.9 | 1.232 | 0.341 / 0.351 / 0.359 | -58.1 / -41.7 | -51.7 | 2.69 | 1 |
-| fast_cold, band 31 | 104.9 | 9.4 | 1.192 | 0.355 / 0.366 / 0.374 | -56.0 / -39.8 | -53.0 | 2.69 | 1 |
+| run | wake-up (ns) | start-up (ns) | drain peak (V) | vlo min / mean / max (V) | spur 610 / 1220 (dBc) | phase-only 610 / 1220 (dBc) | swing / vlo | code | code changes | works | wall time (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical, band 0 | 85.9 | 16.3 | 1.284 | 0.363 / 0.366 / 0.370 | -59.3 / -78.5 | -82.3 / -68.6 | 2.77 | 5 | 0 | 1 | 38.2 |
+| typical, band 31 | 40.4 | 18.3 | 1.132 | 0.381 / 0.385 / 0.390 | -55.5 / -81.5 | -72.1 / -82.4 | 2.70 | 8 | 0 | 1 | 35.9 |
+| slow_cold, band 0 | 67.8 | 25.1 | 1.081 | 0.381 / 0.384 / 0.387 | -54.6 / -74.7 | -74.2 / -64.6 | 2.77 | 18 | 0 | 1 | 31.8 |
+| slow_cold, band 31 | 158.6 | 28.3 | 1.029 | 0.368 / 0.375 / 0.381 | -48.4 / -69.5 | -60.3 / -74.9 | 2.67 | 24 | 0 | 1 | 27.9 |
+| slow_hot, band 0 | 64.3 | 27.1 | 1.073 | 0.380 / 0.384 / 0.389 | -54.6 / -81.6 | -85.9 / -64.8 | 2.75 | 18 | 0 | 1 | 29.8 |
+| slow_hot, band 31 | 125.5 | 29.4 | 1.010 | 0.371 / 0.376 / 0.380 | -50.7 / -73.3 | -63.9 / -62.1 | 2.62 | 24 | 0 | 1 | 24.8 |
+| fast_cold, band 0 | 98.1 | 12.6 | 1.263 | 0.373 / 0.376 / 0.380 | -57.5 / -84.0 | -71.6 / -63.4 | 2.81 | 5 | 0 | 1 | 45.4 |
+| fast_cold, band 31 | 44.2 | 13.4 | 1.161 | 0.366 / 0.370 / 0.376 | -55.6 / -83.4 | -82.7 / -66.5 | 2.73 | 7 | 0 | 1 | 41.5 |
 
-The 2 f_sw sideband is mostly amplitude modulation, because a Class-D swing follows its supply.
-The supply-transfer bench (schematic, typical, band 31, 10.4 mV at f0/2 on vlo) read -39.0 dBc of
-AM against -48.1 dBc of PM. Scaled to -45 dBc, that sets the ripple budget at about 5 mV of
-amplitude at 2 f_sw (10 mV peak to peak), as the plan assumed, and the converter gives more than
-that today. The bench splits AM and PM with a single-bin DFT inside ngspice, which has not been
-checked against a synthetic carrier, so its FM figure (849 MHz/V) is not trusted yet. At the slow corners the LO swing stays under 2.5 times vlo, which the function row
-asks for. Both are open in `signoff/pending`.
+The spur rows count AM and PM together, and the phase-only sidebands are printed beside them.
+With four phases the sideband at 2 f_sw lies far under its row, and the one at f_sw is the larger.
 
-The power bench failed to measure in that first CI run (it read the rail voltage from a node that
-it had not saved). After that was mended, a second `bash .ci/run` on a clean clone gave 8.74 mW at
-band 13, where the LO runs at 2.446 GHz (schematic), and the same figures for every other row. It
-ended SIGNOFF OPEN, with every failure on the pending list, in 42 minutes of wall time.
+### Layout
+
+The VCO core with its bank is drawn by `layout/vco_core.tcl` (Magic, ihp-sg13g2). It is
+162.6 x 235.8 um, and the LVS check gives an area of 38,341 um2, of which about 12,500 um2 is MIM.
+The pair is one row of two-finger units that alternate between the two devices, with dummies at
+both ends, and the bank, the gate network and the tank straps are mirrored about the centre line.
+The tank nodes end on TopMetal1 pins for the inductor, which stays outside. `signoff run
+signoff/vco_core.toml` gives zero DRC errors, an LVS match, and both coverage rows on the
+extracted core at every corner (at most 2.2875 GHz at code 31, at least 2.6068 GHz at code 0).
+The two rows stay open only because the coverage bench loads the core with `lo_buffer`, which has
+no layout yet.
+
+![vco_core layout](doc/plots/vco_core_layout.png)
+
+### Simulation time
+
+Each long run is one ngspice thread. The last column of the loop table and the table below give
+the wall times of single runs in the CI run above, taken from the times of their files, with
+eight runs in parallel on eight cores, so they are close to CPU time. The mismatch samples are
+loop runs at typical.
+
+The other long runs of that CI run (power, rewake, and the mismatch samples, which are loop runs at typical) were still running when this was written. The power run took 31 minutes and each rewake run about 40 minutes in the pre-checks of the same design.
+
+The whole CI run took more than 120 minutes of wall time. A long run takes 25 to 45 CPU-minutes where the
+plan aims at 10, and CI more than its 60 minutes: the four-phase converter
+carries twice the cells of the two-phase one, and the loop benches now simulate the extracted
+core. The error budget against a fine reference run is in the integration notes. Both misses stand
+in `signoff/pending`.
 
 ![vlo during the wake at typical](doc/plots/loop_vlo.png)
 ![LO frequency during the wake at typical](doc/plots/loop_lo.png)
 
-The plots show the two typical loop runs of the CI run above (`measure/plot_loop.py`).
-
-### Simulation time
-
-Each loop run is one ngspice thread. The times below are the wall times of single runs in that CI
-run, with eight runs in parallel on eight cores, so they are close to CPU time. The whole CI run
-took 43 minutes of wall time and 283 CPU-minutes.
-
-| loop run | band 0 | band 31 |
-|---|---|---|
-| typical | 14.7 min | 12.8 min |
-| slow_cold | 12.1 min | 10.3 min |
-| slow_hot | 11.4 min | 9.3 min |
-| fast_cold | 15.9 min | 14.2 min |
-
-These are about twice the 6 CPU-minutes that the plan aimed at. The loop bench already uses the
-trapezoidal rule at reltol 1e-3 with KLU, a 10 ps step limit and a short list of saved nodes.
+The plots show the two typical loop runs of the final design (`signoff sim signoff/agrilo.toml
+loop --corner typical --samples 0` on the same commit, drawn by `measure/plot_loop.py`; extracted
+core, schematic cells). At band 0 `vlo` overshoots to about 0.455 V for about 40 ns of the wake,
+while the code steps down from the start code, and the drains peak at 1.284 V.
 
 ## Running it
 

@@ -31,6 +31,28 @@ With four phases the converter carries twice the cells and drivers of the two-ph
 
 The LO frequency and the 610 MHz sideband are inside the budget. The 1.22 GHz sideband is not: at about -80 dBc, 35 dB under its row, it sits in the integration noise of the present settings. A run at the reference settings costs more than twice the CPU time, so the settings stand, and the miss is listed in `signoff/pending` with the run times.
 
+## Runs outside CI
+
+Each is a make target, and each ran on the final design (schematic cells, extracted core with C1 at 23.4 um) on 2026-12-21 unless stated.
+
+- **Comparator clock delayed (`make delayed-clock`, case DR5).** Two inverters in the comparators' clock (about 200 ps) on a patched copy. At typical, band 0, `vlo_max_v` read 0.36963 V against 0.36966 V undelayed, and at band 31 0.38985 V against 0.38985 V; `works` stayed 1 in both (loop bench, the undelayed runs from `signoff sim signoff/agrilo.toml loop --corner typical --samples 0`).
+- **Power-down with the ring preset (`make pdown-presets`, case S6).** 6.50 to 6.52 uA at fast_cold and 85 C in all four ring states. The first run of this target, before the power-down fixes in the VCO notes, read 787 uA in every state.
+- **Range crossings (`make crossings`).** The shortest bench of each block at slow_cold, at ff, 1.0 V and 85 C with bcs passives (`fast_hot_low`), at ss with bcs passives (`slow_cold_bcs`) and at ff with wcs passives (`fast_cold_wcs`), with the rows that read those benches:
+
+| bench | slow_cold | fast_hot_low | slow_cold_bcs | fast_cold_wcs |
+|---|---|---|---|---|
+| coverage, f_low / f_high (GHz) | 2.154 / 2.607 | 2.293 / 2.743 | 2.316 / 2.739 | 2.127 / 2.600 |
+| coverage, stress_v (V) | 1.283 | 1.147 | 1.286 | 1.218 |
+| divider, iq_error_ps | 5.92 | 5.01 | 5.92 | 2.98 |
+| core_bias, peaking (dB) / settling (ns) | 0 / 34.6 | 0 / 26.3 | 0 / 28.0 | 0 / 28.3 |
+| converter, rout (ohm) / dead time (ps) | 11.38 / 66.0 | 7.80 / 29.3 | 11.70 / 45.3 | 5.63 / 57.3 |
+| converter, 2 f_sw / 4 f_sw ripple (mV) | 0.57 / 0.99 | 0.44 / 1.26 | 0.63 / 1.13 | 0.32 / 1.76 |
+| startup, t_osc_ns | 25.8 | 14.7 | 20.6 | 15.7 |
+
+  Every row holds at the crossings. Two findings stand in `signoff/pending`. The converter's dead time falls to 29.3 ps at `fast_hot_low`, under the plan's 40 to 80 ps, because the rppd of the delay is at its low end there and the devices are fast, and the converter still regulates. The comparator bench's rising decision at 1 mV over the trip finds no event at every corner, typical included, which is the kickback shift already recorded in the control notes. The start-up bench, which has no converter and no divider, lets the precharge cycle and shows `vlo` peaks of 0.40 to 0.47 V; no row reads it, and the loop bench's `drain_peak` and supply rows hold the macro.
+- **Band changes (`make band-steps`, case DR10).** Both at typical. One LSB while running, from band 15 to 16 at 256 ns, the step at which every bank bit changes: the LO moved from 2.414 to 2.399 GHz, the code from 6 to 7, and `vlo` left the window for 30.8 ns, down to 0.325 V and up to 0.393 V. A jump from band 0 to 31 while `en` was low (low from 105 to 155 ns, band moved at 120 ns): the second wake settled at code 8 and 2.207 GHz, `vlo` was outside the window until 75.5 ns after the band move (40 ns after `en`), and it peaked at 0.416 V during that wake, with the drains at 1.135 V. The first run of both cases ended at the band move, because the bench's stop point was still set when the run resumed. The bench now clears it, and its reader rejects a record that ends within 90 ns of the move.
+- **Band sweep and mismatch at the corners (`make band-sweep`, `make mismatch-corners`).** Not run: 32 and 20 loop runs of 35 to 45 CPU-minutes each did not fit beside the CI run. Both stand in `signoff/pending`.
+
 ## LO buffer
 
 - **Divider stalls at slow_hot.** At slow_hot, band 31, the LO started with about 0.85 V of drain swing while `vlo` sat near 0.29 V, but the plain inverter on `lo_p` gave a clock that reached only 0.28 V at its low end, and the TSPC chain passed about one edge in eight. The converter then barely ran and `vlo` never reached the window. The buffer is now AC-coupled through 150 fF and self-biased at its threshold by a 20 kohm rppd, with a second inverter to square the edges and an enable that holds both stages low in power-down. It divides correctly from 0.6 V of swing at slow_hot to 1.3 V at fast_cold.
@@ -48,6 +70,7 @@ The LO frequency and the 610 MHz sideband are inside the budget. The 1.22 GHz si
 - **Attempt 1, weaker switches.** The converter's switches, boost devices and drivers at 1.25 times the half cell in place of 1.5 times (scratch copy, same core). At fast_cold, band 0 the code ran between 4 and 6, with 12 changes in the record.
 - **Attempt 2, a step at most every second clock.** After each tracking step the counter lets one clock pass without a step. With the 1.5 times converter and C1 at 20 um, fast_cold, band 0 then changed its code only between 4 and 5 (3 changes in the record, `vlo` 0.336 to 0.398 V): what remained was the quantization alone. The other seven runs kept their wake times (54 to 169 ns) and settled with no change. The rule is in `dcm_ctrl`.
 - **Attempt 3, the band recentred.** With C1 at 23.4 um (see the VCO notes), the LO at fast_cold, band 0 runs 5.5 percent lower (2.738 GHz), and so does f_sw, which raises the converter's output resistance at each code. Code 5 then lands at 0.373 to 0.380 V, inside the window, and the run settles with no change and a wake of 98 ns (scratch copy with the final design). The same with the 1.25 times converter settled at code 5 but at 0.345 to 0.352 V, at the bottom of the window, so the 1.5 times converter stays.
+- **Overshoot during the wake at band 0.** At typical, band 0, `vlo` rises to about 0.455 V for about 40 ns after the first kick, while the code steps down from the start code (3 LSB) to 5 half-LSB units at most every second clock (loop bench, final design, `doc/plots/loop_vlo.png`). The drains peak at 1.284 V, under the 1.32 V row, and the wake ends at 86 ns. No row bounds `vlo` during the wake, and we have left the start code as it is.
 - The step near the bottom of the code range is still close to the window at the 1.2 V rail. Whether some code lands inside the window at every band of fast_cold is what the band sweep outside CI is for (design review, case R2); it has not been run (see `signoff/pending`).
 
 ## Power-down

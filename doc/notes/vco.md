@@ -357,7 +357,7 @@ The kick is allowed until the divider has run, and a kick that works is never re
 
 ### LO buffer
 
-The first stage is the AC-coupled self-biased inverter on each tank node, as before. Its output swings only about 0.2 to 0.7 V at the 1.0 V rail when the LO is small, so the second stage is an inverter with 6 um NMOS and PMOS on each side, and weak cross-coupled inverters between the two sides make them switch together at the crossing of `lo_p` and `lo_n`. A 3/2 um inverter restores the level, a NAND with `arm` holds the output low until the first kick, and a 12/6 um driver feeds the divider's ring. The lo_n side carries the same loads up to the restoring inverter. With half-sine drives on both tank nodes (scratch bench, the divider as load, schematic), the divider counts correctly from 0.55 V of drain peak at slow_cold and 0.45 V at slow_hot and typical.
+The first stage is the AC-coupled self-biased inverter on each tank node, as before. Its output swings only about 0.2 to 0.7 V at the 1.0 V rail when the LO is small, so the second stage is an inverter with 6 um NMOS and PMOS on each side, and weak cross-coupled inverters between the two sides make them switch together at the crossing of `lo_p` and `lo_n`. A 3/2 um inverter restores the level, a NAND with `arm` holds the output low until the first kick, and a 12/6 um driver feeds the divider's ring. The lo_n side carries the same loads up to the restoring inverter. The cross-coupled pair draws from vdd through two PMOS headers (6 um), which a local inverter opens while `en` is low (see the closing pass). With half-sine drives on both tank nodes (scratch bench, the divider as load, schematic), the divider counts correctly from 0.55 V of drain peak at slow_cold and 0.45 V at slow_hot and typical.
 
 ### Failures met, start-up and LO buffer
 
