@@ -48,35 +48,60 @@ The figures below come from the final run of `bash .ci/run` on a clean clone on 
 the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C), slow_hot (ss, 1.0 V,
 85 C) and fast_cold (ff, 1.2 V, -20 C). Every bench simulates the VCO core as extracted from its
 layout (`build/extracted/vco_core_merged.spice`) and every other cell from its schematic. Rows
-that are not met stand in `signoff/pending` with their figures. That run had not ended when this README was written, after about 120 minutes, so its verdicts are not given here. Where the table names another run, that bench of the CI run had not finished, and the figure comes from a run of the same design named in the table.
+that are not met stand in `signoff/pending` with their figures. The run ended SIGNOFF OPEN agrilo and SIGNOFF OPEN vco_core, with exit code 0.
 
-| row | limit | figure | where | run | status |
-|---|---|---|---|---|---|
-| coverage_low | at most 2.36 GHz | 2.2875 GHz | fast_cold, vlo 0.41 V | CI (coverage) | met |
-| coverage_high | at least 2.52 GHz | 2.6068 GHz | slow_cold, vlo 0.33 V | CI (coverage) | met |
-| supply_min | at least 0.33 V | 0.3628 V | typical, band 0 | CI (loop) | met |
-| supply_max | at most 0.41 V | 0.3899 V | typical, band 31 | CI (loop) | met |
-| supply_min_mismatch, supply_max_mismatch | 0.33 to 0.41 V | 0.3536 to 0.3895 V in 7 of 10 runs | typical, 5 samples, both bands | CI (loop) | met in the finished runs |
-| spur_610 | at most -45 dBc | -48.4 dBc | slow_cold, band 31 | CI (loop) | met |
-| spur_1220 | at most -45 dBc | -69.5 dBc | slow_cold, band 31 | CI (loop) | met |
-| spur_610_stretch | at most -55 dBc | -48.4 dBc | slow_cold, band 31 (also slow_cold and slow_hot, band 0 and slow_hot, band 31) | CI (loop) | stretch, not met |
-| spur_1220_stretch | at most -55 dBc | -69.5 dBc | slow_cold, band 31 | CI (loop) | stretch, met |
-| wakeup | at most 200 ns | 158.6 ns | slow_cold, band 31 | CI (loop) | met |
-| startup | at most 60 ns | 29.4 ns | slow_hot, band 31 | CI (loop) | met |
-| loop_stability | 0 code changes | 0 | every run | CI (loop) | met |
-| drain_peak | at most 1.32 V | 1.284 V | typical, band 0 | CI (loop) | met |
-| function_typical, function | 1 | 1 | every run | CI (loop) | met |
-| active_power | at most 10 mW | 9.928 mW | typical, band 13 (LO 2.444 GHz) | `signoff sim` of the power bench, same design | met |
-| powerdown_current | at most 20 uA | 6.52 uA | fast_cold at 85 C | `make pdown-presets`, same design | met |
-| phase_noise (stretch, estimate) | at most -110 dBc/Hz | not read in this run | | CI run not finished | stretch |
-| rewake_wakeup (project row) | at most 200 ns | 97.7 ns | fast_cold, band 0 | `signoff sim` of the rewake bench, same design | met |
-| rewake_start_code (project row) | 6 | 6 | slow_hot and fast_cold | `signoff sim` of the rewake bench, same design | met |
-| rewake_drain_peak (project row) | at most 1.32 V | 1.263 V | fast_cold, band 0 | `signoff sim` of the rewake bench, same design | met |
-| late_kicks (project row) | 0 | 0 | every run | CI (loop) | met |
-| device_stress (project row) | at most 1.32 V | 1.2825 V (XM1 gate to source) | slow_cold, vlo 0.41 V | CI (coverage) | met |
-| iq_spacing (project row) | at most 15 ps | 5.92 ps at slow_cold | | `make crossings`, same design | met |
-| bias_stability (project row) | at most 1 dB | 0 dB | every corner | `make crossings` and the core bias bench | met |
-| model_agreement, logic and flow rows | | not built yet | | | pending |
+| row | limit and figure | status |
+|---|---|---|
+| coverage_low | 2.28753 GHz (at most 2.36) at fast_cold vlo=0.41; 8 values from 2.1352 to 2.2875 | met |
+| coverage_high | 2.60682 GHz (at least 2.52) at slow_cold vlo=0.33; 8 values from 2.6068 to 2.7417 | met |
+| supply_min | 0.362811 V (at least 0.33) at typical band=0; 8 values from 0.36281 to 0.38069 | met |
+| supply_max | 0.389854 V (at most 0.41) at typical band=31; 8 values from 0.36966 to 0.38985 | met |
+| supply_min_mismatch | 0.353606 V (at least 0.33) at typical band=0 sample 2; 10 values from 0.35361 to 0.38256 | met |
+| supply_max_mismatch | 0.3918 V (at most 0.41) at typical band=31 sample 5; 10 values from 0.36066 to 0.3918 | met |
+| spur_610 | -48.4294 dBc (at most -45) at slow_cold band=31; 8 values from -59.349 to -48.429 | met |
+| spur_1220 | -69.5261 dBc (at most -45) at slow_cold band=31; 8 values from -83.991 to -69.526 | met |
+| wakeup | 158.55 ns (at most 200) at slow_cold band=31; 8 values from 40.421 to 158.55 | met |
+| startup | 29.3585 ns (at most 60) at slow_hot band=31; 8 values from 12.635 to 29.358 | met |
+| loop_stability | 0 (at most 0) at typical band=0; 8 values from 0 to 0 | met |
+| drain_peak | 1.28388 V (at most 1.32) at typical band=0; 8 values from 1.0103 to 1.2839 | met |
+| function_typical | 1 (at least 1) at typical band=0; 2 values from 1 to 1 | met |
+| function | 1 (at least 1) at typical band=0; 8 values from 1 to 1 | met |
+| active_power | 9.92801 mW (at most 10) at typical | met |
+| powerdown_current | 6.52261 uA (at most 20) at fast_cold temp=85 | met |
+| model_agreement | there is no [[bench]] named model yet | not met, pending |
+| logic_bench | there is no [[bench]] named logic yet | not met, pending |
+| logic_reset | there is no [[bench]] named logic yet | not met, pending |
+| flow_routed | there is no [[bench]] named flow yet | not met, pending |
+| flow_setup | there is no [[bench]] named flow yet | not met, pending |
+| flow_hold | there is no [[bench]] named flow yet | not met, pending |
+| rewake_wakeup | 97.7289 ns (at most 200) at fast_cold band=0; 2 values from 70.006 to 97.729 | met |
+| rewake_start_code | 6 (at least 6, at most 6) at slow_hot band=0; 2 values from 6 to 6 | met |
+| rewake_drain_peak | 1.26339 V (at most 1.32) at fast_cold band=0; 2 values from 1.0724 to 1.2634 | met |
+| late_kicks | 0 (at most 0) at typical band=0; 8 values from 0 to 0 | met |
+| device_stress | 1.2825 V (at most 1.32) at slow_cold vlo=0.41; 8 values from 1.12 to 1.2825 | met |
+| iq_spacing | 5.91607 ps (at most 15) at slow_cold; 4 values from 2.9809 to 5.9161 | met |
+| bias_stability | 0 dB (at most 1) at typical; 4 values from 0 to 0 | met |
+
+Stretch rows and notes printed by the spec check:
+
+- lo_buffer: simulated from the SPICE netlist, with no layout extracted
+- lo_buffer, comparator, startup, logic_buf, tspc_dff and 3 more: simulated from the SPICE netlist, with no layout extracted
+- stretch row spur_610_stretch, missed on the schematic: -48.4294 dBc (at most -55) at slow_cold band=31; 8 values from -59.349 to -48.429, 4 outside
+- stretch row spur_1220_stretch, met on the schematic: -69.5261 dBc (at most -55) at slow_cold band=31; 8 values from -83.991 to -69.526
+- function_typical: the first proof of the whole circuit is taken at the typical corner alone
+- active_power: the specification states active power at the typical corner, at 2.44 GHz
+- powerdown_current: the specification states power-down current at the fast corner, 85 C
+- logic_bench: logic benches run in Icarus with no corner
+- logic_reset: logic benches run in Icarus with no corner
+- flow_routed: the flow script times the slow and fast Liberty corners itself
+- flow_setup: the flow script times the slow and fast Liberty corners itself
+- flow_hold: the flow script times the slow and fast Liberty corners itself
+- stretch row phase_noise, met on the schematic: -128.463 dBc/Hz (at most -110) at slow_hot; 4 values from -130.47 to -128.46
+- rewake_wakeup: a second wake is judged where the converter is weakest and where the rail is highest
+- rewake_start_code: a second wake is judged where the converter is weakest and where the rail is highest
+- rewake_drain_peak: a second wake is judged where the converter is weakest and where the rail is highest
+- noc, sc_driver, comparator, tspc_dff, logic_buf: simulated from the SPICE netlist, with no layout extracted
+- not run, as no row uses them: supply_transfer, converter, startup, comparator, divider_pdown, band_step
 
 The loop bench figures of each run (extracted core, schematic cells):
 
@@ -115,9 +140,24 @@ the wall times of single runs in the CI run above, taken from the times of their
 eight runs in parallel on eight cores, so they are close to CPU time. The mismatch samples are
 loop runs at typical.
 
-The other long runs of that CI run (power, rewake, and the mismatch samples, which are loop runs at typical) were still running when this was written. The power run took 31 minutes and each rewake run about 40 minutes in the pre-checks of the same design.
+| other long run | wall time (min) |
+|---|---|
+| loop typical_band_0_sample_1 | 37.1 |
+| loop typical_band_0_sample_2 | 37.3 |
+| loop typical_band_0_sample_3 | 36.1 |
+| loop typical_band_0_sample_4 | 36.1 |
+| loop typical_band_0_sample_5 | 35.5 |
+| loop typical_band_31_sample_1 | 34.6 |
+| loop typical_band_31_sample_2 | 35.3 |
+| loop typical_band_31_sample_3 | 34.3 |
+| loop typical_band_31_sample_4 | 35.7 |
+| loop typical_band_31_sample_5 | 35.1 |
+| pdown fast_cold_temp_85 | 7.3 |
+| power typical | 23.8 |
+| rewake fast_cold_band_0 | 39.1 |
+| rewake slow_hot_band_0 | 26.8 |
 
-The whole CI run took more than 120 minutes of wall time. A long run takes 25 to 45 CPU-minutes where the
+The whole CI run took 119 minutes of wall time. A long run takes 25 to 45 CPU-minutes where the
 plan aims at 10, and CI more than its 60 minutes: the four-phase converter
 carries twice the cells of the two-phase one, and the loop benches now simulate the extracted
 core. The error budget against a fine reference run is in the integration notes. Both misses stand
