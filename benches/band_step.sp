@@ -19,13 +19,14 @@ Agrilo band changes: one LSB while running, or a jump while en is low
 
 .control
 set num_threads=1
+set xtrtol=7
 set filetype=binary
 save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_i) v(xdut.xstartup.kick) v(xdut.clk_cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.pre_en) v(band0) v(band4)
 
 * The band pins move at t_step, with en high or, when t_off and t_on2 bracket it, with
 * en low. The core filters each band pin through its own RD and CD.
 stop when time > $&t_step
-tran 5p 406n 0 10p
+tran 5p 406n 0 8p
 alter vb0 dc = $&v_n0
 alter vb1 dc = $&v_n1
 alter vb2 dc = $&v_n2

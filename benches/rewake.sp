@@ -10,9 +10,10 @@ Agrilo second wake without reset: en falls for 50 ns and rises again with rst_n 
 
 .control
 set num_threads=1
+set xtrtol=7
 set filetype=binary
 save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_i) v(xdut.xstartup.kick) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.pre_en)
-tran 5p 406n 0 10p
+tran 5p 371n 0 8p
 write rewake.raw
 rusage totcputime
 .endc

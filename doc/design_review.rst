@@ -72,14 +72,16 @@ with the run.
      - A restart from ``.ic`` cannot restore the co-simulated counter, so the record starts at
        the reset code.
      - serious
-     - The wake run stops at 250 ns and the same transient resumes for the 150 ns record.
+     - The wake run stops 215 ns after ``en`` and the same transient resumes for the 150 ns
+       record.
      - loop bench ``code_changes`` and ``settled_code``
    * - DR9
      - A loop run was estimated at 8 to 23 CPU-minutes, which would overrun the CI budget.
      - serious
      - The loop run is timed first. Driver stages are single instances with ``ng`` and
        ``m``, only the needed nodes are saved, and the loop bench integrates with the
-       trapezoidal rule at reltol 1e-3 with KLU.
+       trapezoidal rule at reltol 1e-3 with KLU, an 8 ps step limit and ngspice's default
+       truncation tolerance, which XSPICE devices would lower.
      - CPU time of each loop run, in the README
    * - DR10
      - A band change while running moves ``vlo`` out of the window for 26 to 39 ns.

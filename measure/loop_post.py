@@ -12,7 +12,7 @@ from measure.rawfile import read_raw, signal
 from measure.spectrum import crossings, mean_frequency, phase_only, sideband_dbc
 from measure.wakeup import late_kicks, wake_time
 
-WAKE_SPAN = 250e-9
+WAKE_SPAN = 215e-9
 RECORD_SPAN = 150e-9
 WINDOW = (0.33, 0.41)
 CODE_NODES = [f"code{bit}" for bit in range(5)]

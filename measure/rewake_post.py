@@ -27,7 +27,7 @@ def measure(waves):
         raise ValueError(f"expected en to rise twice and fall once, found {rises.size} and {falls.size}")
     t_wake2 = rises[1]
     if t[-1] < t_wake2 + WAKE_SPAN - 1e-12:
-        raise ValueError(f"run ends at {t[-1] * 1e9:.1f} ns, before the second wake's 250 ns")
+        raise ValueError(f"run ends at {t[-1] * 1e9:.1f} ns, before the end of the second wake's span")
 
     figures = {}
     wake, _ = wake_time(t, vlo, diff, t_wake2, t_wake2 + WAKE_SPAN, WINDOW)

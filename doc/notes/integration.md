@@ -15,21 +15,28 @@ These are the failures met while putting the blocks together into the macro and 
 
 ## Simulation time, four phases
 
-With four phases the converter carries twice the cells and drivers of the two-phase design, and the loop benches now simulate the extracted core with its 361 wiring capacitors. A loop run took 19 to 34 CPU-minutes on the first extracted core and 35 to 45 CPU-minutes in this pass's scratch runs, where eight to ten runs shared the eight cores; fast_cold is always the slowest. The settings stay at the trapezoidal rule, reltol 1e-3, KLU and a 10 ps step limit.
+With four phases the converter carries twice the cells and drivers of the two-phase design, and the loop benches now simulate the extracted core with its 361 wiring capacitors. The macro holds 680 PSP transistors, 400 of them in the converter. A loop run took 19 to 34 CPU-minutes on the first extracted core, 35 to 45 CPU-minutes in the scratch runs of the closing pass, and 25 to 48 minutes in the CI run of that pass (trapezoidal rule, reltol 1e-3, KLU, 10 ps step limit). That CI run took 119 minutes, and the same commit did not finish within the 120 minutes of the landing CI.
 
-- **Profile.** On a 60 ns piece of the loop run at typical (scratch deck, first extracted core), ngspice took about 30,000 Newton iterations at about 7.7 ms each. reltol 2e-3 cut the iterations by about 20 percent. A 20 ps step limit, looser vntol and trtol, and gear integration gave no gain, and gear was slower.
-- **Coarse settings.** reltol 2e-3 with a 20 ps limit, against the present settings on the same run, moved the LO by -0.12 percent and the 610 MHz sideband by 1.5 dB, more than the 0.5 dB that the budget allows, so the coarse settings were not taken.
-- **Error budget.** The reference run used the trapezoidal rule at reltol 1e-4 with a 2 ps step limit (typical, band 0, scratch copy of this pass's design with C1 at 20 um; about 93 CPU-minutes). Against it the present settings, on the same design, gave:
+- **Profile.** About 80 percent of a run is the evaluation of the PSP model (`perf record` on a running loop run: 62 percent in psp103.osdi, 17 percent in libm). On a 60 ns piece of the loop run at typical, ngspice took 36,300 Newton iterations for 8,300 accepted and 2,600 rejected time points, at about 6.3 ms of device loading per iteration.
+- **XSPICE lowers the truncation tolerance.** ngspice prints "Reducing trtol to 1 for xspice 'A' devices": with the logic's bridges and d_cosim in the circuit, it sets trtol from 7 to 1 for the whole circuit, whatever `.option trtol` says. That is why looser trtol settings in the first profile gave no gain. The control variable `xtrtol` sets it back. With `set xtrtol=7` the same 60 ns took 6,063 time points with 7 rejected and 21,300 iterations, 40 percent fewer.
+- **Iterations per time point.** With trtol at 7 the run sits at its step limit, at about 3.9 Newton iterations a point. reltol 2e-3 took 1 percent fewer iterations (run R2X7 below), and looser abstol and vntol 2 percent, so reltol stays at 1e-3. A short run with the logic's output bridges held as fixed sources took 2.1 iterations a point, but the circuit then ran without precharge and code steps, and a bridge with 1 ps edges or with 1 kohm in series took as many iterations as the plain one, so the cause is not found.
 
-| figure | fine reference | present settings | difference | budget |
-|---|---|---|---|---|
-| f_lo_ghz | 2.84506 | 2.83956 | -0.19 percent | 0.2 percent |
-| spur_610_dbc | -59.73 | -59.70 | 0.03 dB | 0.5 dB |
-| spur_1220_dbc | -84.25 | -78.64 | 5.6 dB | 0.5 dB |
-| t_wake_ns | 148.0 | 142.7 | -5.3 ns | |
-| drain_peak_v | 1.3171 | 1.3169 | | |
+### Error budget
 
-The LO frequency and the 610 MHz sideband are inside the budget. The 1.22 GHz sideband is not: at about -80 dBc, 35 dB under its row, it sits in the integration noise of the present settings. A run at the reference settings costs more than twice the CPU time, so the settings stand, and the miss is listed in `signoff/pending` with the run times.
+The fine reference run is on the final design: trapezoidal rule, reltol 1e-4, 2 ps step limit, typical, band 0, as the loop bench at 406 ns (scratch deck from `signoff sim signoff/agrilo.toml loop --corner typical --at band=0`, 4,640 CPU-seconds, 203,000 time points). Every run below is the same deck with the settings named, read by the loop bench's reader with the 215 ns wake span. CPU seconds come from runs that shared the eight cores with three to seven others, so they compare only roughly; the iterations compare exactly.
+
+| run | settings | iterations | time points (rejected) | CPU s | f_lo (GHz) | spur 610 (dBc) | spur 1220 (dBc) | drain peak (V) |
+|---|---|---|---|---|---|---|---|---|
+| FINE | reltol 1e-4, 2 ps, trtol 1 | 606,000 | 203,326 (532) | 4,639 | 2.67732 | -57.70 | -84.94 | 1.2844 |
+| B0 | reltol 1e-3, 10 ps, trtol 1 (closing pass) | 279,868 | 56,671 (21,306) | 1,849 | 2.67240 (-0.18 %) | -59.33 (-1.64 dB) | -78.26 (+6.68 dB) | 1.2839 |
+| R2 | reltol 2e-3, 10 ps, trtol 1 | 207,993 | 46,441 (9,686) | 1,410 | 2.67068 (-0.25 %) | -59.44 (-1.74 dB) | -77.07 (+7.87 dB) | 1.2832 |
+| X3 | reltol 1e-3, 10 ps, xtrtol 3 | 182,526 | 42,684 (4,624) | 1,582 | 2.66971 (-0.28 %) | -57.89 (-0.19 dB) | -82.44 (+2.50 dB) | 1.2809 |
+| X7 | reltol 1e-3, 10 ps, xtrtol 7 | 161,245 | 40,673 (7) | 1,008 | 2.66918 (-0.30 %) | -57.81 (-0.12 dB) | -85.07 (-0.13 dB) | 1.2834 |
+| R2X7 | reltol 2e-3, 10 ps, xtrtol 7 | 159,176 | 40,661 (2) | 1,259 | 2.66918 (-0.30 %) | -57.81 (-0.11 dB) | -85.05 (-0.10 dB) | 1.2823 |
+| X7S8 | reltol 1e-3, 8 ps, xtrtol 7 (taken) | 195,515 | 50,804 (0) | 1,713 | 2.67222 (-0.19 %) | -57.77 (-0.07 dB) | -85.02 (-0.08 dB) | 1.2816 |
+| X7S20 | reltol 1e-3, 20 ps, xtrtol 7 | 123,007 | 23,312 (5,013) | 740 | 2.64956 (-1.04 %) | -58.37 (-0.68 dB) | -65.97 (+19.0 dB) | 1.2754 |
+
+The budget allows 0.2 percent on the LO and 0.5 dB on each sideband. With trtol at 1 the step control itself moves both sidebands by more than the budget, which is the 5.6 dB miss of the 1.22 GHz sideband recorded in the closing pass. With trtol at 7 the step sits at its limit, both sidebands stay within 0.2 dB, and the LO falls with the square of the step, as the trapezoidal rule's phase error does: -0.30 percent at 10 ps and -0.19 percent at 8 ps. The benches that run the whole macro (loop, rewake, power and band step) take X7S8: trapezoidal rule, reltol 1e-3, KLU, `set xtrtol=7` and an 8 ps step limit. The wake span of the loop and rewake benches is 215 ns in place of 250 ns: a wake that has not settled by 202.5 ns reads as 215 ns, over the 200 ns row, so nothing longer is needed, and the loop run is 371 ns in place of 406 ns. The power bench averages from 220 to 250 ns.
 
 ## Runs outside CI
 
