@@ -185,10 +185,12 @@ with the run.
      - CI cannot hold 45 minutes with four phases as they stand.
      - serious
      - The integration settings are taken from a measured error budget against a fine
-       reference run, and each long run is timed.
+       reference run: trapezoidal rule, 8 ps step limit, and ngspice's default truncation
+       tolerance, which the logic's XSPICE devices would lower to 1. The wake span is 215 ns.
      - CPU time of each long run and the wall time of CI, in the README. The error budget
-       against the fine reference run is in the integration notes; the 1.22 GHz sideband and
-       the run times miss it and stand in the pending list.
+       against the fine reference run is in the integration notes and is met (LO -0.19
+       percent, sidebands within 0.1 dB). The run times still miss their targets and stand in
+       the pending list.
    * - S9
      - The leaf schematics are netlists drawn as symbol grids.
      - serious

@@ -43,7 +43,7 @@ soon as the divider has run.
 ## Results
 
 The figures below come from the final run of `bash .ci/run` on a clean clone on 2026-12-21
-(commit "Band-step bench resumes past the step..."), with an empty HOME and CI=true. It ran
+(commit "Long benches at ngspice's default truncation tolerance..."), with an empty HOME and CI=true. It ran
 `signoff run signoff/agrilo.toml` and `signoff run signoff/vco_core.toml` at the four corners of
 the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C), slow_hot (ss, 1.0 V,
 85 C) and fast_cold (ff, 1.2 V, -20 C). Every bench simulates the VCO core as extracted from its
@@ -54,19 +54,19 @@ that are not met stand in `signoff/pending` with their figures. The run ended SI
 |---|---|---|
 | coverage_low | 2.28753 GHz (at most 2.36) at fast_cold vlo=0.41; 8 values from 2.1352 to 2.2875 | met |
 | coverage_high | 2.60682 GHz (at least 2.52) at slow_cold vlo=0.33; 8 values from 2.6068 to 2.7417 | met |
-| supply_min | 0.362811 V (at least 0.33) at typical band=0; 8 values from 0.36281 to 0.38069 | met |
-| supply_max | 0.389854 V (at most 0.41) at typical band=31; 8 values from 0.36966 to 0.38985 | met |
-| supply_min_mismatch | 0.353606 V (at least 0.33) at typical band=0 sample 2; 10 values from 0.35361 to 0.38256 | met |
-| supply_max_mismatch | 0.3918 V (at most 0.41) at typical band=31 sample 5; 10 values from 0.36066 to 0.3918 | met |
-| spur_610 | -48.4294 dBc (at most -45) at slow_cold band=31; 8 values from -59.349 to -48.429 | met |
-| spur_1220 | -69.5261 dBc (at most -45) at slow_cold band=31; 8 values from -83.991 to -69.526 | met |
-| wakeup | 158.55 ns (at most 200) at slow_cold band=31; 8 values from 40.421 to 158.55 | met |
-| startup | 29.3585 ns (at most 60) at slow_hot band=31; 8 values from 12.635 to 29.358 | met |
+| supply_min | 0.362961 V (at least 0.33) at typical band=0; 8 values from 0.36296 to 0.38077 | met |
+| supply_max | 0.389975 V (at most 0.41) at typical band=31; 8 values from 0.36983 to 0.38998 | met |
+| supply_min_mismatch | 0.353798 V (at least 0.33) at typical band=0 sample 2; 10 values from 0.3538 to 0.38264 | met |
+| supply_max_mismatch | 0.391934 V (at most 0.41) at typical band=31 sample 5; 10 values from 0.36094 to 0.39193 | met |
+| spur_610 | -48.5167 dBc (at most -45) at slow_cold band=31; 8 values from -57.76 to -48.517 | met |
+| spur_1220 | -71.3867 dBc (at most -45) at slow_cold band=31; 8 values from -86.218 to -71.387 | met |
+| wakeup | 151.557 ns (at most 200) at slow_cold band=31; 8 values from 40.421 to 151.56 | met |
+| startup | 29.3513 ns (at most 60) at slow_hot band=31; 8 values from 12.635 to 29.351 | met |
 | loop_stability | 0 (at most 0) at typical band=0; 8 values from 0 to 0 | met |
-| drain_peak | 1.28388 V (at most 1.32) at typical band=0; 8 values from 1.0103 to 1.2839 | met |
+| drain_peak | 1.28155 V (at most 1.32) at typical band=0; 8 values from 1.0093 to 1.2815 | met |
 | function_typical | 1 (at least 1) at typical band=0; 2 values from 1 to 1 | met |
 | function | 1 (at least 1) at typical band=0; 8 values from 1 to 1 | met |
-| active_power | 9.92801 mW (at most 10) at typical | met |
+| active_power | 9.93593 mW (at most 10) at typical | met |
 | powerdown_current | 6.52261 uA (at most 20) at fast_cold temp=85 | met |
 | model_agreement | there is no [[bench]] named model yet | not met, pending |
 | logic_bench | there is no [[bench]] named logic yet | not met, pending |
@@ -74,9 +74,9 @@ that are not met stand in `signoff/pending` with their figures. The run ended SI
 | flow_routed | there is no [[bench]] named flow yet | not met, pending |
 | flow_setup | there is no [[bench]] named flow yet | not met, pending |
 | flow_hold | there is no [[bench]] named flow yet | not met, pending |
-| rewake_wakeup | 97.7289 ns (at most 200) at fast_cold band=0; 2 values from 70.006 to 97.729 | met |
+| rewake_wakeup | 91.1302 ns (at most 200) at fast_cold band=0; 2 values from 69.595 to 91.13 | met |
 | rewake_start_code | 6 (at least 6, at most 6) at slow_hot band=0; 2 values from 6 to 6 | met |
-| rewake_drain_peak | 1.26339 V (at most 1.32) at fast_cold band=0; 2 values from 1.0724 to 1.2634 | met |
+| rewake_drain_peak | 1.26259 V (at most 1.32) at fast_cold band=0; 2 values from 1.0717 to 1.2626 | met |
 | late_kicks | 0 (at most 0) at typical band=0; 8 values from 0 to 0 | met |
 | device_stress | 1.2825 V (at most 1.32) at slow_cold vlo=0.41; 8 values from 1.12 to 1.2825 | met |
 | iq_spacing | 5.91607 ps (at most 15) at slow_cold; 4 values from 2.9809 to 5.9161 | met |
@@ -86,8 +86,8 @@ Stretch rows and notes printed by the spec check:
 
 - lo_buffer: simulated from the SPICE netlist, with no layout extracted
 - lo_buffer, comparator, startup, logic_buf, tspc_dff and 3 more: simulated from the SPICE netlist, with no layout extracted
-- stretch row spur_610_stretch, missed on the schematic: -48.4294 dBc (at most -55) at slow_cold band=31; 8 values from -59.349 to -48.429, 4 outside
-- stretch row spur_1220_stretch, met on the schematic: -69.5261 dBc (at most -55) at slow_cold band=31; 8 values from -83.991 to -69.526
+- stretch row spur_610_stretch, missed on the schematic: -48.5167 dBc (at most -55) at slow_cold band=31; 8 values from -57.76 to -48.517, 5 outside
+- stretch row spur_1220_stretch, met on the schematic: -71.3867 dBc (at most -55) at slow_cold band=31; 8 values from -86.218 to -71.387
 - function_typical: the first proof of the whole circuit is taken at the typical corner alone
 - active_power: the specification states active power at the typical corner, at 2.44 GHz
 - powerdown_current: the specification states power-down current at the fast corner, 85 C
@@ -107,14 +107,14 @@ The loop bench figures of each run (extracted core, schematic cells):
 
 | run | wake-up (ns) | start-up (ns) | drain peak (V) | vlo min / mean / max (V) | spur 610 / 1220 (dBc) | phase-only 610 / 1220 (dBc) | swing / vlo | code | code changes | works | wall time (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical, band 0 | 85.9 | 16.3 | 1.284 | 0.363 / 0.366 / 0.370 | -59.3 / -78.5 | -82.3 / -68.6 | 2.77 | 5 | 0 | 1 | 38.2 |
-| typical, band 31 | 40.4 | 18.3 | 1.132 | 0.381 / 0.385 / 0.390 | -55.5 / -81.5 | -72.1 / -82.4 | 2.70 | 8 | 0 | 1 | 35.9 |
-| slow_cold, band 0 | 67.8 | 25.1 | 1.081 | 0.381 / 0.384 / 0.387 | -54.6 / -74.7 | -74.2 / -64.6 | 2.77 | 18 | 0 | 1 | 31.8 |
-| slow_cold, band 31 | 158.6 | 28.3 | 1.029 | 0.368 / 0.375 / 0.381 | -48.4 / -69.5 | -60.3 / -74.9 | 2.67 | 24 | 0 | 1 | 27.9 |
-| slow_hot, band 0 | 64.3 | 27.1 | 1.073 | 0.380 / 0.384 / 0.389 | -54.6 / -81.6 | -85.9 / -64.8 | 2.75 | 18 | 0 | 1 | 29.8 |
-| slow_hot, band 31 | 125.5 | 29.4 | 1.010 | 0.371 / 0.376 / 0.380 | -50.7 / -73.3 | -63.9 / -62.1 | 2.62 | 24 | 0 | 1 | 24.8 |
-| fast_cold, band 0 | 98.1 | 12.6 | 1.263 | 0.373 / 0.376 / 0.380 | -57.5 / -84.0 | -71.6 / -63.4 | 2.81 | 5 | 0 | 1 | 45.4 |
-| fast_cold, band 31 | 44.2 | 13.4 | 1.161 | 0.366 / 0.370 / 0.376 | -55.6 / -83.4 | -82.7 / -66.5 | 2.73 | 7 | 0 | 1 | 41.5 |
+| typical, band 0 | 85.2 | 16.3 | 1.282 | 0.363 / 0.366 / 0.370 | -57.8 / -85.0 | -72.8 / -65.9 | 2.78 | 5 | 0 | 1 | 25.2 |
+| typical, band 31 | 40.4 | 18.3 | 1.132 | 0.381 / 0.385 / 0.390 | -54.8 / -86.2 | -69.4 / -83.9 | 2.70 | 8 | 0 | 1 | 25.1 |
+| slow_cold, band 0 | 67.0 | 25.3 | 1.080 | 0.381 / 0.384 / 0.387 | -54.6 / -74.9 | -71.3 / -66.1 | 2.76 | 18 | 0 | 1 | 23.4 |
+| slow_cold, band 31 | 151.6 | 28.3 | 1.029 | 0.368 / 0.375 / 0.381 | -48.5 / -71.4 | -60.6 / -70.8 | 2.67 | 24 | 0 | 1 | 23.6 |
+| slow_hot, band 0 | 63.5 | 27.1 | 1.072 | 0.380 / 0.384 / 0.389 | -54.2 / -78.0 | -75.7 / -62.6 | 2.75 | 18 | 0 | 1 | 23.3 |
+| slow_hot, band 31 | 123.1 | 29.4 | 1.009 | 0.371 / 0.376 / 0.380 | -50.4 / -74.2 | -62.8 / -66.3 | 2.62 | 24 | 0 | 1 | 22.2 |
+| fast_cold, band 0 | 96.3 | 12.6 | 1.262 | 0.373 / 0.376 / 0.380 | -57.1 / -84.3 | -71.9 / -62.3 | 2.80 | 5 | 0 | 1 | 25.9 |
+| fast_cold, band 31 | 44.2 | 13.4 | 1.161 | 0.366 / 0.370 / 0.376 | -55.2 / -83.4 | -75.0 / -61.7 | 2.73 | 7 | 0 | 1 | 25.4 |
 
 The spur rows count AM and PM together, and the phase-only sidebands are printed beside them.
 With four phases the sideband at 2 f_sw lies far under its row, and the one at f_sw is the larger.
@@ -142,34 +142,43 @@ loop runs at typical.
 
 | other long run | wall time (min) |
 |---|---|
-| loop typical_band_0_sample_1 | 37.1 |
-| loop typical_band_0_sample_2 | 37.3 |
-| loop typical_band_0_sample_3 | 36.1 |
-| loop typical_band_0_sample_4 | 36.1 |
-| loop typical_band_0_sample_5 | 35.5 |
-| loop typical_band_31_sample_1 | 34.6 |
-| loop typical_band_31_sample_2 | 35.3 |
-| loop typical_band_31_sample_3 | 34.3 |
-| loop typical_band_31_sample_4 | 35.7 |
-| loop typical_band_31_sample_5 | 35.1 |
-| pdown fast_cold_temp_85 | 7.3 |
-| power typical | 23.8 |
-| rewake fast_cold_band_0 | 39.1 |
-| rewake slow_hot_band_0 | 26.8 |
+| loop typical_band_0_sample_1 | 22.6 |
+| loop typical_band_0_sample_2 | 22.9 |
+| loop typical_band_0_sample_3 | 21.9 |
+| loop typical_band_0_sample_4 | 22.3 |
+| loop typical_band_0_sample_5 | 22.4 |
+| loop typical_band_31_sample_1 | 21.9 |
+| loop typical_band_31_sample_2 | 22.7 |
+| loop typical_band_31_sample_3 | 22.1 |
+| loop typical_band_31_sample_4 | 22.9 |
+| loop typical_band_31_sample_5 | 22.9 |
+| pdown fast_cold_temp_85 | 7.4 |
+| power typical | 14.7 |
+| rewake fast_cold_band_0 | 22.4 |
+| rewake slow_hot_band_0 | 19.2 |
 
-The whole CI run took 119 minutes of wall time. A long run takes 25 to 45 CPU-minutes where the
-plan aims at 10, and CI more than its 60 minutes: the four-phase converter
-carries twice the cells of the two-phase one, and the loop benches now simulate the extracted
-core. The error budget against a fine reference run is in the integration notes. Both misses stand
-in `signoff/pending`.
+The whole CI run took 77 minutes of wall time, where the plan allows 60 and aims at 30, and a
+long run took 15 to 26 minutes where the plan aims at 10 CPU-minutes. For its last 8 minutes,
+while the last rewake run, the planted faults and `signoff/vco_core.toml` ran, a run of `make
+mismatch-corners` at nice 19 used the cores that CI left idle. Every long run simulates the whole
+macro, 680 PSP transistors, of which 400 are in the four-phase converter, and the evaluation of
+the transistor model is about 80 percent of its CPU time. The benches that run the whole macro
+integrate with the trapezoidal rule at reltol 1e-3 with an 8 ps step limit and ngspice's default
+truncation tolerance (`set xtrtol=7`, since the logic's XSPICE devices would lower it to 1).
+Against a fine reference run at typical, band 0, these settings hold the LO within 0.19 percent
+and both sidebands within 0.1 dB; the budget allows 0.2 percent and 0.5 dB. The reference run,
+the settings that were tried and their CPU time are in the integration notes. The miss of the
+run times stands in `signoff/pending`.
 
 ![vlo during the wake at typical](doc/plots/loop_vlo.png)
 ![LO frequency during the wake at typical](doc/plots/loop_lo.png)
 
 The plots show the two typical loop runs of the final design (`signoff sim signoff/agrilo.toml
-loop --corner typical --samples 0` on the same commit, drawn by `measure/plot_loop.py`; extracted
-core, schematic cells). At band 0 `vlo` overshoots to about 0.455 V for about 40 ns of the wake,
-while the code steps down from the start code, and the drains peak at 1.284 V.
+loop --corner typical --samples 0`, drawn by `measure/plot_loop.py`; extracted core, schematic
+cells). They were drawn on the commit before the present integration settings, with a 10 ps step
+limit, trtol at 1 and a 250 ns wake span, and were not drawn again. At band 0 `vlo` overshoots to
+about 0.455 V for about 40 ns of the wake, while the code steps down from the start code, and the
+drains peak at 1.284 V (1.282 V in the CI run above).
 
 ## Running it
 

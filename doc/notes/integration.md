@@ -38,6 +38,8 @@ The fine reference run is on the final design: trapezoidal rule, reltol 1e-4, 2 
 
 The budget allows 0.2 percent on the LO and 0.5 dB on each sideband. With trtol at 1 the step control itself moves both sidebands by more than the budget, which is the 5.6 dB miss of the 1.22 GHz sideband recorded in the closing pass. With trtol at 7 the step sits at its limit, both sidebands stay within 0.2 dB, and the LO falls with the square of the step, as the trapezoidal rule's phase error does: -0.30 percent at 10 ps and -0.19 percent at 8 ps. The benches that run the whole macro (loop, rewake, power and band step) take X7S8: trapezoidal rule, reltol 1e-3, KLU, `set xtrtol=7` and an 8 ps step limit. The wake span of the loop and rewake benches is 215 ns in place of 250 ns: a wake that has not settled by 202.5 ns reads as 215 ns, over the 200 ns row, so nothing longer is needed, and the loop run is 371 ns in place of 406 ns. The power bench averages from 220 to 250 ns.
 
+In the final CI run with these settings (commit "Long benches at ngspice's default truncation tolerance..."), a loop run took 22 to 26 minutes with eight runs sharing the eight cores, against 25 to 48 minutes before, the power run 15 and the rewake runs 19 and 22, and the whole of CI 77 minutes against 119. The targets of about 10 CPU-minutes a run and 60 minutes for CI are still missed and stand in `signoff/pending`.
+
 ## Runs outside CI
 
 Each is a make target, and each ran on the final design (schematic cells, extracted core with C1 at 23.4 um) on 2026-12-21 unless stated.
@@ -58,7 +60,7 @@ Each is a make target, and each ran on the final design (schematic cells, extrac
 
   Every row holds at the crossings. Two findings stand in `signoff/pending`. The converter's dead time falls to 29.3 ps at `fast_hot_low`, under the plan's 40 to 80 ps, because the rppd of the delay is at its low end there and the devices are fast, and the converter still regulates. The comparator bench's rising decision at 1 mV over the trip finds no event at every corner, typical included, which is the kickback shift already recorded in the control notes. The start-up bench, which has no converter and no divider, lets the precharge cycle and shows `vlo` peaks of 0.40 to 0.47 V; no row reads it, and the loop bench's `drain_peak` and supply rows hold the macro.
 - **Band changes (`make band-steps`, case DR10).** Both at typical. One LSB while running, from band 15 to 16 at 256 ns, the step at which every bank bit changes: the LO moved from 2.414 to 2.399 GHz, the code from 6 to 7, and `vlo` left the window for 30.8 ns, down to 0.325 V and up to 0.393 V. A jump from band 0 to 31 while `en` was low (low from 105 to 155 ns, band moved at 120 ns): the second wake settled at code 8 and 2.207 GHz, `vlo` was outside the window until 75.5 ns after the band move (40 ns after `en`), and it peaked at 0.416 V during that wake, with the drains at 1.135 V. The first run of both cases ended at the band move, because the bench's stop point was still set when the run resumed. The bench now clears it, and its reader rejects a record that ends within 90 ns of the move.
-- **Band sweep and mismatch at the corners (`make band-sweep`, `make mismatch-corners`).** Not run: 32 and 20 loop runs of 35 to 45 CPU-minutes each did not fit beside the CI run. Both stand in `signoff/pending`.
+- **Band sweep and mismatch at the corners (`make band-sweep`, `make mismatch-corners`).** The band sweep is not run: 32 loop runs of about 25 CPU-minutes each did not fit beside the CI run. A first run of `make mismatch-corners` at nice 19 beside the final CI run got too little of the machine, and its first eight loop runs were stopped by the bench's 60-minute limit; a second run started in the last minutes of CI. Its results are not in yet, and the row stays in `signoff/pending`.
 
 ## LO buffer
 
