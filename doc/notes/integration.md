@@ -60,7 +60,7 @@ Each is a make target, and each ran on the final design (schematic cells, extrac
 
   Every row holds at the crossings. Two findings stand in `signoff/pending`. The converter's dead time falls to 29.3 ps at `fast_hot_low`, under the plan's 40 to 80 ps, because the rppd of the delay is at its low end there and the devices are fast, and the converter still regulates. The comparator bench's rising decision at 1 mV over the trip finds no event at every corner, typical included, which is the kickback shift already recorded in the control notes. The start-up bench, which has no converter and no divider, lets the precharge cycle and shows `vlo` peaks of 0.40 to 0.47 V; no row reads it, and the loop bench's `drain_peak` and supply rows hold the macro.
 - **Band changes (`make band-steps`, case DR10).** Both at typical. One LSB while running, from band 15 to 16 at 256 ns, the step at which every bank bit changes: the LO moved from 2.414 to 2.399 GHz, the code from 6 to 7, and `vlo` left the window for 30.8 ns, down to 0.325 V and up to 0.393 V. A jump from band 0 to 31 while `en` was low (low from 105 to 155 ns, band moved at 120 ns): the second wake settled at code 8 and 2.207 GHz, `vlo` was outside the window until 75.5 ns after the band move (40 ns after `en`), and it peaked at 0.416 V during that wake, with the drains at 1.135 V. The first run of both cases ended at the band move, because the bench's stop point was still set when the run resumed. The bench now clears it, and its reader rejects a record that ends within 90 ns of the move.
-- **Band sweep and mismatch at the corners (`make band-sweep`, `make mismatch-corners`).** The band sweep is not run: 32 loop runs of about 25 CPU-minutes each did not fit beside the CI run. A first run of `make mismatch-corners` at nice 19 beside the final CI run got too little of the machine, and its first eight loop runs were stopped by the bench's 60-minute limit; a second run started in the last minutes of CI. Its results are not in yet, and the row stays in `signoff/pending`.
+- **Band sweep and mismatch at the corners (`make band-sweep`, `make mismatch-corners`).** The band sweep is not run: 32 loop runs of about 25 CPU-minutes each did not fit beside the CI run. A first run of `make mismatch-corners` at nice 19 beside the final CI run got too little of the machine, and its first eight loop runs were stopped by the bench's 60-minute limit; a second run started in the last minutes of CI. The second run finished on 2026-12-21 (24 loop runs, the nominal run and 5 samples at both band ends at slow_cold and fast_cold, on commit "Long benches at ngspice's default truncation tolerance..."; extracted core, schematic cells). Every sample meets every row that the loop bench feeds (supply window, wake, both spurs, drain peak, code changes, late kicks, works). By corner and band, over the 5 samples: slow_cold, band 0 (5 samples): vlo 0.3782 to 0.3944 V, wake at most 72.5 ns, spur 610 at most -53.7 dBc and spur 1220 at most -73.8 dBc, drains at most 1.102 V, code 18/20, 0 code changes, works 1; slow_cold, band 31 (5 samples): vlo 0.3659 to 0.3815 V, wake at most 156.2 ns, spur 610 at most -47.5 dBc and spur 1220 at most -68.6 dBc, drains at most 1.032 V, code 24, 0 code changes, works 1; fast_cold, band 0 (5 samples): vlo 0.3622 to 0.3841 V, wake at most 96.9 ns, spur 610 at most -56.0 dBc and spur 1220 at most -73.2 dBc, drains at most 1.265 V, code 5, 0 code changes, works 1; fast_cold, band 31 (5 samples): vlo 0.3570 to 0.3791 V, wake at most 44.3 ns, spur 610 at most -53.9 dBc and spur 1220 at most -70.0 dBc, drains at most 1.166 V, code 7, 0 code changes, works 1. The nominal runs gave the same figures as the final CI run. The 610 MHz stretch row (-55 dBc) is missed at slow_cold, band 31, as in CI.
 
 ## LO buffer
 
