@@ -9,7 +9,7 @@ Agrilo loop: wake from reset, then the same transient resumes for the settled re
 * reltol 1e-4, 2 ps step limit): the trapezoidal rule keeps the tank's amplitude, and an 8 ps
 * step limit holds the LO within 0.2 percent. The logic's XSPICE devices make ngspice lower the
 * truncation tolerance from 7 to 1, and the step control then moves both sidebands by 1.6 to
-* 6.5 dB; xtrtol keeps the default of 7. KLU needs the 10 Gohm shunts to find the operating
+* 6.7 dB; xtrtol keeps the default of 7. KLU needs the 10 Gohm shunts to find the operating
 * point at -20 C.
 .option method=trap reltol=1e-3 klu rshunt=1e10
 

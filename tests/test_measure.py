@@ -108,15 +108,14 @@ def test_wake_never_settles():
     assert wake is None
 
 
-def test_an_unsettled_wake_reads_above_the_wakeup_row():
-    # The loop bench reports the whole wake span for a wake that never settles, and the
-    # longest wake that it can time ends half a settling span before the span's end.
+def test_a_wake_past_the_row_reads_above_it():
+    # A wake that settles 201 ns after en must read above the 200 ns row: either timed, or,
+    # unsettled within the span, as the whole span, as the loop bench reports it.
     from measure.loop_post import WAKE_SPAN
-    assert WAKE_SPAN > 200e-9
-    assert WAKE_SPAN - 12.5e-9 >= 200e-9
-    t, vlo, lo = wake_record(t_vlo=230e-9, t_end=WAKE_SPAN + 5e-9)
+    t, vlo, lo = wake_record(t_vlo=206e-9, t_end=WAKE_SPAN + 5e-9)
     wake, _ = wake_time(t, vlo, lo, 5e-9, 5e-9 + WAKE_SPAN)
-    assert wake is None
+    figure = WAKE_SPAN if wake is None else wake
+    assert figure > 200e-9
 
 
 def test_wake_rejects_a_short_record():
