@@ -36,27 +36,27 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
-# Layout of vco_core in build/layout
-layout: build/layout/vco_core.gds
+# Layouts of vco_core and lo_buffer in build/layout
+layout: build/layout/vco_core.gds build/layout/lo_buffer.gds
 
 # Magic writes rppd without its EXTBlock (111/0), without which no tool sees a resistor,
 # so the layer is copied from each resistor's pSD.
-build/layout/vco_core.gds: layout/vco_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/vco_core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log
 	python3 -c "import pya; ly = pya.Layout(); ly.read('$@'); \
 	[c.shapes(ly.layer(111, 0)).insert(c.shapes(ly.layer(14, 0))) for c in ly.each_cell() if c.name.startswith('rppd')]; \
 	ly.write('$@')"
 
-# Extracted core for simulation: Magic's extraction through signoff, with the fingers of each
+# Extracted cells for simulation: Magic's extraction through signoff, with the fingers of each
 # device merged, so that the loop benches carry 20 core devices and not 308
-extract: build/extracted/vco_core_merged.spice
+extract: build/extracted/vco_core_merged.spice build/extracted/lo_buffer_merged.spice
 
-build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/netlist/vco_core.spice layout/merge_fingers.py
-	signoff extract layout/vco_core_extract.toml vco_core
-	python3 layout/merge_fingers.py build/extracted/vco_core.spice $@
+build/extracted/%_merged.spice: build/layout/%.gds build/netlist/%.spice layout/extract.toml layout/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
-doc/plots/vco_core_layout.png: build/layout/vco_core.gds measure/plot_layout.py
+doc/plots/%_layout.png: build/layout/%.gds measure/plot_layout.py
 	python3 measure/plot_layout.py $< $@
 
 # RUNS OUTSIDE CI

@@ -54,12 +54,6 @@ and 85 C} 1000 -300 0 0 0.2 0.2 {}
 T {MENP, MENN minimum
 inverter, en_b for
 MHL1 and MHL2} 60 -300 0 0 0.2 0.2 {}
-T {wire estimate} 190 100 0 0 0.2 0.2 {}
-T {wire estimate} -190 100 0 1 0.2 0.2 {}
-T {wire estimate} 575 95 0 0 0.2 0.2 {}
-T {wire estimate} -575 95 0 1 0.2 0.2 {}
-T {wire estimate} 955 95 0 0 0.2 0.2 {}
-T {wire estimate} -955 95 0 1 0.2 0.2 {}
 N -1880 -320 -1560 -320 {}
 N -1560 -320 -1240 -320 {}
 N -1240 -320 -760 -320 {}
@@ -103,7 +97,6 @@ N 1860 320 2340 320 {}
 N 90 0 110 0 {}
 N 170 0 230 0 {}
 N 230 0 280 0 {}
-N 230 0 230 30 {}
 N 280 -130 280 -50 {}
 N 280 -50 280 0 {}
 N 280 0 280 130 {}
@@ -126,8 +119,6 @@ N 560 0 620 0 {}
 N 480 -320 480 -250 {}
 N 480 -250 480 -220 {}
 N 480 -190 480 0 {}
-N 560 0 560 30 {}
-N 560 90 560 320 {}
 N 620 -130 620 0 {}
 N 620 0 620 130 {}
 N 620 -130 720 -130 {}
@@ -139,8 +130,6 @@ N 760 0 760 100 {}
 N 760 130 760 160 {}
 N 760 160 760 320 {}
 N 760 0 940 0 {}
-N 940 0 940 30 {}
-N 940 90 940 320 {}
 N 940 0 1240 0 {}
 N 1240 -320 1240 -280 {}
 N 1240 -280 1240 -250 {}
@@ -192,7 +181,6 @@ N 2340 0 2460 0 {}
 N -90 0 -110 0 {}
 N -170 0 -230 0 {}
 N -230 0 -280 0 {}
-N -230 0 -230 30 {}
 N -280 -130 -280 -50 {}
 N -280 -50 -280 0 {}
 N -280 0 -280 130 {}
@@ -215,8 +203,6 @@ N -560 0 -620 0 {}
 N -480 -320 -480 -250 {}
 N -480 -250 -480 -220 {}
 N -480 -190 -480 0 {}
-N -560 0 -560 30 {}
-N -560 90 -560 320 {}
 N -620 -130 -620 0 {}
 N -620 0 -620 130 {}
 N -620 -130 -720 -130 {}
@@ -228,8 +214,6 @@ N -760 0 -760 100 {}
 N -760 130 -760 160 {}
 N -760 160 -760 320 {}
 N -760 0 -940 0 {}
-N -940 0 -940 30 {}
-N -940 90 -940 320 {}
 N -940 0 -1240 0 {}
 N -1240 -320 -1240 -280 {}
 N -1240 -280 -1240 -250 {}
@@ -303,14 +287,6 @@ C {devices/lab_pin.sym} -1320 130 0 0 {name=l11 lab=clk_raw}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1540 -130 0 1 {name=M3N l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1540 130 0 1 {name=M3NN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1760 60 0 1 {name=CDR model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {devices/capa.sym} 230 60 0 0 {name=CW0 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 230 90 0 1 {name=l12 lab=vss}
-C {devices/capa.sym} -230 60 0 1 {name=CW1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} -230 90 0 0 {name=l13 lab=vss}
-C {devices/capa.sym} 560 60 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/capa.sym} -560 60 0 1 {name=CW3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/capa.sym} 940 60 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/capa.sym} -940 60 0 1 {name=CW5 m=1 value=3f footprint=1206 device="wire estimate"}
 C {devices/lab_wire.sym} 270 0 0 0 {name=l14 lab=gate_p}
 C {devices/lab_wire.sym} -270 0 0 1 {name=l15 lab=gate_n}
 C {devices/lab_wire.sym} 650 -130 0 0 {name=l16 lab=amp_p}

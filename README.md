@@ -125,13 +125,18 @@ The VCO core with its bank is drawn by `layout/vco_core.tcl` (Magic, ihp-sg13g2)
 162.6 x 235.8 um, and the LVS check gives an area of 38,341 um2, of which about 12,500 um2 is MIM.
 The pair is one row of two-finger units that alternate between the two devices, with dummies at
 both ends, and the bank, the gate network and the tank straps are mirrored about the centre line.
-The tank nodes end on TopMetal1 pins for the inductor, which stays outside. `signoff run
-signoff/vco_core.toml` gives zero DRC errors, an LVS match, and both coverage rows on the
-extracted core at every corner (at most 2.2875 GHz at code 31, at least 2.6068 GHz at code 0).
-The two rows stay open only because the coverage bench loads the core with `lo_buffer`, which has
-no layout yet.
+The tank nodes end on TopMetal1 pins for the inductor, which stays outside.
+
+The LO buffer is drawn by `layout/lo_buffer.tcl`. It is 66.4 x 15.4 um (1,022.6 um2 from the LVS
+check), with an NMOS row, a PMOS row and Metal3 tracks between them. The lo_p and lo_n halves are
+mirror images about the centre line, with the output stage in the lo_p half and the dummy load in
+its place in the lo_n half, and each coupling capacitor sits under its tank pin. `signoff run
+signoff/vco_core.toml` gives zero DRC errors and an LVS match for both cells, and both coverage
+rows are met on the extracted core with the extracted buffer at every corner (table above). The
+loop benches simulate both cells as extracted.
 
 ![vco_core layout](doc/plots/vco_core_layout.png)
+![lo_buffer layout](doc/plots/lo_buffer_layout.png)
 
 ### Simulation time
 
@@ -190,7 +195,7 @@ is signed off. SIGNOFF OPEN means that every failure is on the pending list in `
 
 | command | what it does |
 |---|---|
-| `make` | netlists of every cell, the logic, the core's layout (`build/layout/vco_core.gds`) and its extraction with the fingers merged (`build/extracted/vco_core_merged.spice`) |
+| `make` | netlists of every cell, the logic, the layouts of the core and the LO buffer (`build/layout/`) and their extractions with the fingers merged (`build/extracted/*_merged.spice`) |
 | `make loop` | the loop bench at the typical corner (both band ends), its figures and `doc/plots/loop_vlo.png`, `doc/plots/loop_lo.png` |
 | `make test` | the measurement tests (spur and wake-up readers, worst-case picker, waveform reader, kick count, stress reader, band-step reader) |
 | `bash .ci/run` | what CI runs: installs the Python packages, builds, tests, then `signoff run` on each configuration in `signoff/` and prints the pending list |
@@ -206,7 +211,7 @@ Add `--samples 0` to the loop bench to skip the mismatch samples.
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | hand-written SPICE above the leaves: divider, module, converter, macro top, tank model |
 | `rtl/` | `dcm_ctrl` and its d_cosim wrapper |
-| `layout/` | the Magic script of the VCO core, its extraction configuration and the finger merger |
+| `layout/` | the Magic scripts of the VCO core and the LO buffer, their shared helpers, the extraction configuration and the finger merger |
 | `benches/` | ngspice benches, and the corners of the range crossings |
 | `measure/` | measurement code for the benches, and the plots |
 | `tests/` | measurement tests, their input cases and the planted faults |
