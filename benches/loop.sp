@@ -17,7 +17,7 @@ Agrilo loop: wake from reset, then the same transient resumes for the settled re
 set num_threads=1
 set xtrtol=7
 set filetype=binary
-save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_i) v(xdut.xstartup.kick) v(xdut.clk_cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.below) v(xdut.above) v(xdut.pre_en)
+save time v(lo_p) v(lo_n) v(vlo) v(en) v(vdd_core) v(xdut.clk_i) v(xdut.xstartup.kick) v(xdut.clk_cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.below) v(xdut.above) v(xdut.pre_en) v(ready) v(alarm)
 
 * Wake for 215 ns from en at 5 ns, then resume the same transient for the 150 ns record.
 * A wake that has not settled 12.5 ns before the end of its span reads as the whole span,

@@ -35,7 +35,7 @@ vb4 band4 0 {vdd*b4}
 
 * MACRO, TANK AND LOADS
 xdut vdd_core 0 en rst_n band0 band1 band2 band3 band4 vref_lo vref_hi lo_p lo_n vlo
-+ code0 code1 code2 code3 code4 agrilo
++ code0 code1 code2 code3 code4 ready alarm agrilo
 xtank lo_p lo_n vlo tank
 cnext_p lo_p 0 20f
 cnext_n lo_n 0 20f
@@ -44,3 +44,5 @@ ccode1 code1 0 5f
 ccode2 code2 0 5f
 ccode3 code3 0 5f
 ccode4 code4 0 5f
+cready ready 0 5f
+calarm alarm 0 5f

@@ -10,7 +10,7 @@ if __package__ in (None, ""):
 
 from measure.rawfile import read_raw, signal
 from measure.spectrum import crossings, mean_frequency, phase_only, sideband_dbc
-from measure.wakeup import late_kicks, wake_time
+from measure.wakeup import late_kicks, status_times, wake_time
 
 WAKE_SPAN = 215e-9
 RECORD_SPAN = 150e-9
@@ -106,6 +106,13 @@ def measure(waves):
     )
     figures["swing_ratio"] = float(peaks.min() / vlo_mean) if peaks.size else 0.0
     figures["works"] = 1 if works else 0
+
+    # STATUS OUTPUTS
+    ready_time, ready_drops = status_times(t, signal(waves, "ready"), t_en, record_end, 0.5 * vdd)
+    figures["t_ready_ns"] = (WAKE_SPAN + RECORD_SPAN) * 1e9 if ready_time is None else ready_time * 1e9
+    figures["ready_drops"] = ready_drops
+    alarm = signal(waves, "alarm")[keep] > 0.5 * vdd
+    figures["alarm_ns"] = float(np.sum(np.diff(tr)[alarm[:-1]])) * 1e9
     return figures
 
 

@@ -53,3 +53,19 @@ def late_kicks(t, kick, clock, t_enable, level):
         raise ValueError("the clock never rises after enable")
     starts = crossings(t, kick, level)
     return int(np.count_nonzero(starts > edges[0]))
+
+
+def status_times(t, status, t_enable, t_end, level):
+    """Time from enable to the first rise of a status output, and its falls after that.
+
+    The time is None when the output never rises before t_end.
+    """
+    t = np.asarray(t, dtype=float)
+    status = np.asarray(status, dtype=float)
+    rises = crossings(t, status, level)
+    rises = rises[(rises > t_enable) & (rises <= t_end)]
+    if rises.size == 0:
+        return None, 0
+    falls = crossings(t, status, level, rising=False)
+    falls = falls[(falls > rises[0]) & (falls <= t_end)]
+    return rises[0] - t_enable, int(falls.size)

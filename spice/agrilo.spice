@@ -1,5 +1,5 @@
 .subckt agrilo vdd vss en rst_n band0 band1 band2 band3 band4 vref_lo vref_hi
-+ lo_p lo_n vlo code0 code1 code2 code3 code4
++ lo_p lo_n vlo code0 code1 code2 code3 code4 ready alarm
 
 * VCO AND LO BUFFER
 xcore lo_p lo_n band0 band1 band2 band3 band4 en vref_lo vdd vss vco_core
@@ -26,8 +26,8 @@ xstartup vdd vss vlo vref_lo en pre_en clk_cmp lo_p lo_arm startup
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 a_in [en rst_n clk_cmp below above] [d_en d_rst_n d_clk d_below d_above] logic_in
-a_logic [d_en d_rst_n d_clk d_below d_above] [d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_pre] dcm_logic
-a_out [d_mod0 d_mod1 d_mod2 d_mod3 d_mod4 d_pre] [raw0 raw1 raw2 raw3 raw4 raw_pre] logic_out
+a_logic [d_en d_rst_n d_clk d_below d_above] [d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_pre d_ready d_alarm] dcm_logic
+a_out [d_mod0 d_mod1 d_mod2 d_mod3 d_mod4 d_pre d_ready d_alarm] [raw0 raw1 raw2 raw3 raw4 raw_pre raw_ready raw_alarm] logic_out
 
 * Output buffers restore rail levels and drive both the module enables and the code pins
 xbuf0 raw0 code0 vdd vss logic_buf
@@ -36,4 +36,6 @@ xbuf2 raw2 code2 vdd vss logic_buf
 xbuf3 raw3 code3 vdd vss logic_buf
 xbuf4 raw4 code4 vdd vss logic_buf
 xbuf_pre raw_pre pre_en vdd vss logic_buf
+xbuf_ready raw_ready ready vdd vss logic_buf
+xbuf_alarm raw_alarm alarm vdd vss logic_buf
 .ends agrilo

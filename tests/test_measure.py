@@ -9,7 +9,7 @@ from measure.rawfile import RawFileError, read_raw, signal
 from measure.band_step_post import measure as band_step
 from measure.stress import device_stress
 from measure.spectrum import mean_frequency, phase_only, sideband_dbc
-from measure.wakeup import late_kicks, wake_time
+from measure.wakeup import late_kicks, status_times, wake_time
 from measure.worst import worst
 
 CASES = Path(__file__).parent / "cases"
@@ -140,6 +140,21 @@ def test_kicks_before_the_first_clock_are_not_late():
     assert late_kicks(t, kick, clock, 5e-9, 0.5) == 2
     t, kick, clock = kick_record([10e-9, 15e-9])
     assert late_kicks(t, kick, clock, 5e-9, 0.5) == 0
+
+
+# STATUS OUTPUTS
+
+def test_status_time_counts_from_enable_and_counts_drops():
+    t = np.arange(0, 100e-9, 10e-12)
+    status = np.where((t >= 40e-9) & ((t < 60e-9) | (t >= 70e-9)), 1.2, 0.0)
+    time, drops = status_times(t, status, 5e-9, 95e-9, 0.6)
+    assert time == pytest.approx(35e-9, abs=20e-12)
+    assert drops == 1
+
+
+def test_status_that_never_rises():
+    t = np.arange(0, 100e-9, 10e-12)
+    assert status_times(t, np.zeros_like(t), 5e-9, 95e-9, 0.6) == (None, 0)
 
 
 def test_late_kicks_need_a_clock():

@@ -1,0 +1,6 @@
+#!/bin/sh
+set -e
+
+# RESET TEST
+iverilog -g2012 -Wall -o "$SIGNOFF_DIR/logic_reset.vvp" benches/logic_reset.sv rtl/dcm_ctrl.sv
+vvp -n "$SIGNOFF_DIR/logic_reset.vvp"

@@ -1,0 +1,13 @@
+# GLOBAL CONNECTIONS
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+
+# GRID
+# The stock ring and TopMetal straps need a die of about 90 um, so the rails are strapped on Metal4 alone,
+# which also carries the supply pins
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.0 -pitch 12.0 -offset 3.0
+add_pdn_connect -grid grid -layers {Metal1 Metal4}

@@ -18,8 +18,8 @@ rail, works from -20 to 85 C, and must wake within 200 ns between sensor bursts.
   └────┬──────┘   │ Q, Qb)          │   └───────▲────────┘         │ below, above
        │          └───────┬─────────┘           │ clk_lo    ┌──────▼──────┐
        │   vlo (150 pF)   │                     │           │ dcm_ctrl    │◄─ en, rst_n
-       └────────┬─────────┘              ┌──────┴──────┐    │ (SV)        │─► code[4:0], pre_en
-                │ centre tap             │ lo_buffer   │    └─────────────┘
+       └────────┬─────────┘              ┌──────┴──────┐    │ (SV)        │─► code[4:0], pre_en,
+                │ centre tap             │ lo_buffer   │    └─────────────┘   ready, alarm
       ┌─────────┴──────────┐             │ arm from    │
       │ tank 2 nH, Q 10    ├────────────►│ startup     │
       │ vco_core with bank │             └─────────────┘
@@ -38,7 +38,8 @@ capacitors and biased by a reference loop that forces `vref_lo` across a resisto
 directly cross-coupled pair would not start at slow_cold. The counter takes each comparator
 decision half a clock after it is made and, once the wake is over, steps at most every second
 clock. The start-up block kicks the tank once, and a flag that only `en` clears stops the kick as
-soon as the divider has run.
+soon as the divider has run. Two status outputs tell the integrator that the loop has settled
+(`ready`) or cannot regulate (`alarm`).
 
 ## Results
 
@@ -188,7 +189,8 @@ drains peak at 1.284 V (1.282 V in the CI run above).
 ## Running it
 
 The project needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT` (`ihp-sg13g2`), xschem, Magic and KLayout for the layout, Icarus Verilog, Python 3
+`$PDK_ROOT` (`ihp-sg13g2`), xschem, Magic and KLayout for the layout, Icarus Verilog, the
+OpenROAD flow scripts (ORFS under `$FLOW_HOME`, default `/opt/orfs/flow`, with OpenROAD and Yosys), Python 3
 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, klayout), and
 `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
@@ -197,7 +199,7 @@ is signed off. SIGNOFF OPEN means that every failure is on the pending list in `
 |---|---|
 | `make` | netlists of every cell, the logic, the layouts of the core and the LO buffer (`build/layout/`) and their extractions with the fingers merged (`build/extracted/*_merged.spice`) |
 | `make loop` | the loop bench at the typical corner (both band ends), its figures and `doc/plots/loop_vlo.png`, `doc/plots/loop_lo.png` |
-| `make test` | the measurement tests (spur and wake-up readers, worst-case picker, waveform reader, kick count, stress reader, band-step reader) |
+| `make test` | the measurement tests (spur and wake-up readers, worst-case picker, waveform reader, kick count, status outputs, stress reader, band-step reader) |
 | `bash .ci/run` | what CI runs: installs the Python packages, builds, tests, then `signoff run` on each configuration in `signoff/` and prints the pending list |
 | `make outside` | the runs outside CI, one target each: `band-sweep`, `delayed-clock`, `mismatch-corners`, `crossings`, `band-steps`, `pdown-presets`; their results are in the design notes |
 
@@ -211,8 +213,9 @@ Add `--samples 0` to the loop bench to skip the mismatch samples.
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | hand-written SPICE above the leaves: divider, module, converter, macro top, tank model |
 | `rtl/` | `dcm_ctrl` and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow of `dcm_ctrl`: script, ORFS configuration and constraints |
 | `layout/` | the Magic scripts of the VCO core and the LO buffer, their shared helpers, the extraction configuration and the finger merger |
-| `benches/` | ngspice benches, and the corners of the range crossings |
+| `benches/` | ngspice benches, the logic's reset test, and the corners of the range crossings |
 | `measure/` | measurement code for the benches, and the plots |
 | `tests/` | measurement tests, their input cases and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |

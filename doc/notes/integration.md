@@ -4,7 +4,7 @@ These are the failures met while putting the blocks together into the macro and 
 
 ## Logic co-simulation
 
-- **Bit order of d_cosim vectors.** The first wrapper took the first pin of the SPICE input vector as bit 0, and the counter never left reset. A test module that echoed its inputs showed that d_cosim maps the first pin of each vector to the top bit, as a Verilog concatenation does. The wrapper now declares `{en, rst_n, clk, below, above}` and `{mod_en[4:0], pre_en}`, and the macro lists its pins in that order.
+- **Bit order of d_cosim vectors.** The first wrapper took the first pin of the SPICE input vector as bit 0, and the counter never left reset. A test module that echoed its inputs showed that d_cosim maps the first pin of each vector to the top bit, as a Verilog concatenation does. The wrapper now declares `{en, rst_n, clk, below, above}` and `{mod_en[4:0], pre_en, ready, alarm}`, and the macro lists its pins in that order.
 - **Two counts per clock edge.** With `in_low = 0.5` and `in_high = 0.7` on the input bridge, the clock passed through the unknown state on each edge, and Verilog counts 0 to x and x to 1 as two rising edges. The counter stepped by 4 in place of 2. Both bridge thresholds are now half the rail.
 - **1 ns output delay.** d_cosim delays its outputs by 1 ns unless told otherwise. The model now sets `delay=10p`.
 
