@@ -106,11 +106,12 @@ with the run.
      - A fifth converter module of half an LSB, run in antiphase like the others. The code
        is 5 bits in half-LSB units and the start code is 6. The counter steps a whole LSB
        while the precharge is armed after a wake and a half LSB afterwards.
-     - the sweep of all 32 band codes at fast_cold with comparator offsets (``make
-       band-sweep``) is not run and stands in the pending list. The loop at fast_cold, band 0
-       met the case on the first extracted core: code 4 settled under the window and code 5
-       over it. It settles at code 5 inside the window since C1 was recentred (integration
-       notes, DCM loop).
+     - not met at every band. The sweep of all 32 band codes at fast_cold with the window
+       narrowed by 3 sigma of comparator offset (``make band-sweep``, integration notes, Runs
+       outside CI) settles with no code change at 29 bands, but at bands 8 to 10 the step from
+       code 5 to 6 (at least 42 mV) is wider than the narrowed window, and the code toggles
+       twice in the 150 ns record. Every other loop row holds there (``vlo`` 0.3369 to
+       0.3925 V). The miss stands in the pending list.
    * - R3
      - Frequency coverage is judged on the schematic while the specification asks for the
        extracted core.
@@ -119,8 +120,8 @@ with the run.
        on the extracted netlist, and the loop benches of ``signoff/agrilo.toml`` simulate the
        extracted core.
      - ``signoff run signoff/vco_core.toml``: DRC, LVS and both coverage rows on the
-       extracted core at every corner. The rows stay in the pending list while ``lo_buffer``,
-       which the coverage bench carries as its load, has no layout.
+       extracted core at every corner, with ``lo_buffer``, which the coverage bench carries
+       as its load, drawn and extracted too.
    * - S1
      - The 2 f_sw ripple of the two antiphase cells puts the amplitude sideband at 1.22 GHz
        offset at -39.8 dBc at fast_cold, band 31, and 7 of 8 loop runs miss -45 dBc.

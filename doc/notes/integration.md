@@ -60,7 +60,46 @@ Each is a make target, and each ran on the final design (schematic cells, extrac
 
   Every row holds at the crossings. Two findings stand in `signoff/pending`. The converter's dead time falls to 29.3 ps at `fast_hot_low`, under the plan's 40 to 80 ps, because the rppd of the delay is at its low end there and the devices are fast, and the converter still regulates. The comparator bench's rising decision at 1 mV over the trip finds no event at every corner, typical included, which is the kickback shift already recorded in the control notes. The start-up bench, which has no converter and no divider, lets the precharge cycle and shows `vlo` peaks of 0.40 to 0.47 V; no row reads it, and the loop bench's `drain_peak` and supply rows hold the macro.
 - **Band changes (`make band-steps`, case DR10).** Both at typical. One LSB while running, from band 15 to 16 at 256 ns, the step at which every bank bit changes: the LO moved from 2.414 to 2.399 GHz, the code from 6 to 7, and `vlo` left the window for 30.8 ns, down to 0.325 V and up to 0.393 V. A jump from band 0 to 31 while `en` was low (low from 105 to 155 ns, band moved at 120 ns): the second wake settled at code 8 and 2.207 GHz, `vlo` was outside the window until 75.5 ns after the band move (40 ns after `en`), and it peaked at 0.416 V during that wake, with the drains at 1.135 V. The first run of both cases ended at the band move, because the bench's stop point was still set when the run resumed. The bench now clears it, and its reader rejects a record that ends within 90 ns of the move.
-- **Band sweep and mismatch at the corners (`make band-sweep`, `make mismatch-corners`).** The band sweep is not run: 32 loop runs of about 25 CPU-minutes each did not fit beside the CI run. A first run of `make mismatch-corners` at nice 19 beside the final CI run got too little of the machine, and its first eight loop runs were stopped by the bench's 60-minute limit; a second run started in the last minutes of CI. The second run finished on 2026-12-21 (24 loop runs, the nominal run and 5 samples at both band ends at slow_cold and fast_cold, on commit "Long benches at ngspice's default truncation tolerance..."; extracted core, schematic cells). Every sample meets every row that the loop bench feeds (supply window, wake, both spurs, drain peak, code changes, late kicks, works). By corner and band, over the 5 samples: slow_cold, band 0 (5 samples): vlo 0.3782 to 0.3944 V, wake at most 72.5 ns, spur 610 at most -53.7 dBc and spur 1220 at most -73.8 dBc, drains at most 1.102 V, code 18/20, 0 code changes, works 1; slow_cold, band 31 (5 samples): vlo 0.3659 to 0.3815 V, wake at most 156.2 ns, spur 610 at most -47.5 dBc and spur 1220 at most -68.6 dBc, drains at most 1.032 V, code 24, 0 code changes, works 1; fast_cold, band 0 (5 samples): vlo 0.3622 to 0.3841 V, wake at most 96.9 ns, spur 610 at most -56.0 dBc and spur 1220 at most -73.2 dBc, drains at most 1.265 V, code 5, 0 code changes, works 1; fast_cold, band 31 (5 samples): vlo 0.3570 to 0.3791 V, wake at most 44.3 ns, spur 610 at most -53.9 dBc and spur 1220 at most -70.0 dBc, drains at most 1.166 V, code 7, 0 code changes, works 1. The nominal runs gave the same figures as the final CI run. The 610 MHz stretch row (-55 dBc) is missed at slow_cold, band 31, as in CI.
+- **Mismatch at the corners (`make mismatch-corners`).** A first run of `make mismatch-corners` at nice 19 beside the final CI run got too little of the machine, and its first eight loop runs were stopped by the bench's 60-minute limit; a second run started in the last minutes of CI. The second run finished on 2026-12-21 (24 loop runs, the nominal run and 5 samples at both band ends at slow_cold and fast_cold, on commit "Long benches at ngspice's default truncation tolerance..."; extracted core, schematic cells). Every sample meets every row that the loop bench feeds (supply window, wake, both spurs, drain peak, code changes, late kicks, works). By corner and band, over the 5 samples: slow_cold, band 0 (5 samples): vlo 0.3782 to 0.3944 V, wake at most 72.5 ns, spur 610 at most -53.7 dBc and spur 1220 at most -73.8 dBc, drains at most 1.102 V, code 18/20, 0 code changes, works 1; slow_cold, band 31 (5 samples): vlo 0.3659 to 0.3815 V, wake at most 156.2 ns, spur 610 at most -47.5 dBc and spur 1220 at most -68.6 dBc, drains at most 1.032 V, code 24, 0 code changes, works 1; fast_cold, band 0 (5 samples): vlo 0.3622 to 0.3841 V, wake at most 96.9 ns, spur 610 at most -56.0 dBc and spur 1220 at most -73.2 dBc, drains at most 1.265 V, code 5, 0 code changes, works 1; fast_cold, band 31 (5 samples): vlo 0.3570 to 0.3791 V, wake at most 44.3 ns, spur 610 at most -53.9 dBc and spur 1220 at most -70.0 dBc, drains at most 1.166 V, code 7, 0 code changes, works 1. The nominal runs gave the same figures as the final CI run. The 610 MHz stretch row (-55 dBc) is missed at slow_cold, band 31, as in CI.
+
+- **Band sweep (`make band-sweep`, case R2).** All 32 band codes at fast_cold with both references moved 4.2 mV inward (3 sigma of comparator offset), so that the window is 0.3492 to 0.3908 V. The sweep ran on 2026-12-21 from 18:20 to 20:33 on commit "Wake-span test checks the reported figure..." (extracted core, schematic cells including the LO buffer with its wire estimates), eight runs at a time, some beside scratch runs. Every row that the loop bench feeds is met at every band except `loop_stability`: at bands 8, 9 and 10 the code changes twice in the 150 ns record. The supply stays between 0.3369 and 0.3925 V, the wake takes at most 85.8 ns, the spurs are at most -55.1 and -82.7 dBc, the drains peak at most at 1.262 V and `works` is 1 at every band.
+
+| band | wake-up (ns) | vlo min / max (V) | code | code changes | spur 610 / 1220 (dBc) | drain peak (V) | swing / vlo | works |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 84.6 | 0.3715 / 0.3789 | 5 | 0 | -57.1 / -84.3 | 1.262 | 2.80 | 1 |
+| 1 | 85.8 | 0.3696 / 0.3771 | 5 | 0 | -57.0 / -84.3 | 1.258 | 2.80 | 1 |
+| 2 | 79.6 | 0.3657 / 0.3735 | 5 | 0 | -56.9 / -84.2 | 1.251 | 2.80 | 1 |
+| 3 | 56.7 | 0.3638 / 0.3716 | 5 | 0 | -56.9 / -84.1 | 1.248 | 2.80 | 1 |
+| 4 | 57.4 | 0.3576 / 0.3656 | 5 | 0 | -56.8 / -83.9 | 1.238 | 2.79 | 1 |
+| 5 | 57.3 | 0.3555 / 0.3638 | 5 | 0 | -56.8 / -83.8 | 1.235 | 2.79 | 1 |
+| 6 | 57.6 | 0.3514 / 0.3599 | 5 | 0 | -56.7 / -83.6 | 1.228 | 2.79 | 1 |
+| 7 | 57.9 | 0.3491 / 0.3580 | 5 | 0 | -56.8 / -83.6 | 1.225 | 2.79 | 1 |
+| 8 | 59.0 | 0.3398 / 0.3925 | 5 | 2 | -57.1 / -83.1 | 1.211 | 2.68 | 1 |
+| 9 | 47.7 | 0.3387 / 0.3921 | 5 | 2 | -56.9 / -83.2 | 1.207 | 2.66 | 1 |
+| 10 | 46.7 | 0.3369 / 0.3909 | 5 | 2 | -57.5 / -83.8 | 1.200 | 2.60 | 1 |
+| 11 | 40.3 | 0.3797 / 0.3902 | 6 | 0 | -57.7 / -84.3 | 1.198 | 2.78 | 1 |
+| 12 | 39.9 | 0.3755 / 0.3861 | 6 | 0 | -57.6 / -83.8 | 1.188 | 2.78 | 1 |
+| 13 | 39.9 | 0.3741 / 0.3848 | 6 | 0 | -57.7 / -83.7 | 1.185 | 2.78 | 1 |
+| 14 | 34.9 | 0.3713 / 0.3821 | 6 | 0 | -57.6 / -83.5 | 1.179 | 2.77 | 1 |
+| 15 | 65.9 | 0.3698 / 0.3808 | 6 | 0 | -57.6 / -83.5 | 1.250 | 2.77 | 1 |
+| 16 | 59.8 | 0.3623 / 0.3733 | 6 | 0 | -57.2 / -83.0 | 1.233 | 2.76 | 1 |
+| 17 | 59.6 | 0.3608 / 0.3719 | 6 | 0 | -57.2 / -83.0 | 1.230 | 2.76 | 1 |
+| 18 | 58.3 | 0.3579 / 0.3690 | 6 | 0 | -57.1 / -82.9 | 1.223 | 2.76 | 1 |
+| 19 | 57.3 | 0.3565 / 0.3676 | 6 | 0 | -56.9 / -82.9 | 1.220 | 2.76 | 1 |
+| 20 | 58.0 | 0.3517 / 0.3628 | 6 | 0 | -56.6 / -82.7 | 1.212 | 2.75 | 1 |
+| 21 | 57.4 | 0.3502 / 0.3613 | 6 | 0 | -56.5 / -82.7 | 1.210 | 2.75 | 1 |
+| 22 | 58.1 | 0.3472 / 0.3582 | 6 | 0 | -56.3 / -82.7 | 1.203 | 2.75 | 1 |
+| 23 | 58.3 | 0.3458 / 0.3567 | 6 | 0 | -56.2 / -82.7 | 1.200 | 2.75 | 1 |
+| 24 | 60.7 | 0.3390 / 0.3499 | 6 | 0 | -55.8 / -82.8 | 1.188 | 2.74 | 1 |
+| 25 | 55.5 | 0.3747 / 0.3867 | 7 | 0 | -56.4 / -83.5 | 1.187 | 2.74 | 1 |
+| 26 | 48.9 | 0.3735 / 0.3843 | 7 | 0 | -56.2 / -83.4 | 1.181 | 2.74 | 1 |
+| 27 | 48.6 | 0.3725 / 0.3832 | 7 | 0 | -56.0 / -83.5 | 1.178 | 2.74 | 1 |
+| 28 | 45.4 | 0.3691 / 0.3796 | 7 | 0 | -55.7 / -83.3 | 1.170 | 2.74 | 1 |
+| 29 | 44.3 | 0.3680 / 0.3785 | 7 | 0 | -55.5 / -83.4 | 1.166 | 2.74 | 1 |
+| 30 | 44.4 | 0.3658 / 0.3761 | 7 | 0 | -55.3 / -83.4 | 1.162 | 2.73 | 1 |
+| 31 | 44.2 | 0.3647 / 0.3749 | 7 | 0 | -55.1 / -83.4 | 1.160 | 2.73 | 1 |
+
+  The waveforms of band 8, read at each comparator edge, show why. The precharge is released at 44 ns and the code comes down to 5 by 56 ns. With code 5 the mean of `vlo` settles near 0.345 V, and `below` first fires at 235 ns, when that mean has fallen to 0.3447 V. Code 6 lifts `vlo` at once, and `above` fires at 275 ns with the mean at 0.3868 V and still rising, so the code returns to 5. Measured on the mean of `vlo`, both comparators thus trip about 4 to 4.5 mV under their references at this corner, and the half-LSB step between codes 5 and 6 (at least 42 mV at bands 8 to 10) is wider than the window narrowed by the offsets, so no code lands inside it and the code toggles with a period of some hundreds of nanoseconds. The toggle rate is too low for the 610 MHz and 1.22 GHz readings, and its own sidebands are not measured. At band 24 code 6 settles with `vlo` between 0.3390 and 0.3499 V (mean 0.3443 V), under the narrowed lower reference, without a code change in the record, for the same reason. A finer step at the low codes of the fast corner (a quarter-LSB module, or a weaker half-LSB module) would be needed; it is not designed. The miss stands in `signoff/pending`.
 
 ## LO buffer
 
