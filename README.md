@@ -44,51 +44,51 @@ soon as the divider has run. Two status outputs tell the integrator that the loo
 ## Results
 
 The figures below come from the final run of `bash .ci/run` on a clean clone on 2026-12-21
-(commit "Long benches at ngspice's default truncation tolerance..."), with an empty HOME and CI=true. It ran
+(commit "Logic: ready and alarm outputs on the macro's ports..."), with an empty HOME and CI=true. It ran
 `signoff run signoff/agrilo.toml` and `signoff run signoff/vco_core.toml` at the four corners of
 the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C), slow_hot (ss, 1.0 V,
-85 C) and fast_cold (ff, 1.2 V, -20 C). Every bench simulates the VCO core as extracted from its
-layout (`build/extracted/vco_core_merged.spice`) and every other cell from its schematic. Rows
-that are not met stand in `signoff/pending` with their figures. The run ended SIGNOFF OPEN agrilo and SIGNOFF OPEN vco_core, with exit code 0.
+85 C) and fast_cold (ff, 1.2 V, -20 C). Every bench simulates the VCO core and the LO buffer as
+extracted from their layouts (`build/extracted/*_merged.spice`) and every other cell from its
+schematic. Rows
+that are not met stand in `signoff/pending` with their figures. The run ended SIGNOFF OPEN agrilo and SIGNOFF PASS vco_core, with exit code 0.
 
 | row | limit and figure | status |
 |---|---|---|
-| coverage_low | 2.28753 GHz (at most 2.36) at fast_cold vlo=0.41; 8 values from 2.1352 to 2.2875 | met |
-| coverage_high | 2.60682 GHz (at least 2.52) at slow_cold vlo=0.33; 8 values from 2.6068 to 2.7417 | met |
-| supply_min | 0.362961 V (at least 0.33) at typical band=0; 8 values from 0.36296 to 0.38077 | met |
-| supply_max | 0.389975 V (at most 0.41) at typical band=31; 8 values from 0.36983 to 0.38998 | met |
-| supply_min_mismatch | 0.353798 V (at least 0.33) at typical band=0 sample 2; 10 values from 0.3538 to 0.38264 | met |
-| supply_max_mismatch | 0.391934 V (at most 0.41) at typical band=31 sample 5; 10 values from 0.36094 to 0.39193 | met |
-| spur_610 | -48.5167 dBc (at most -45) at slow_cold band=31; 8 values from -57.76 to -48.517 | met |
-| spur_1220 | -71.3867 dBc (at most -45) at slow_cold band=31; 8 values from -86.218 to -71.387 | met |
-| wakeup | 151.557 ns (at most 200) at slow_cold band=31; 8 values from 40.421 to 151.56 | met |
-| startup | 29.3513 ns (at most 60) at slow_hot band=31; 8 values from 12.635 to 29.351 | met |
+| coverage_low | 2.28756 GHz (at most 2.36) at fast_cold vlo=0.41; 8 values from 2.1351 to 2.2876 | met |
+| coverage_high | 2.6064 GHz (at least 2.52) at slow_cold vlo=0.33; 8 values from 2.6064 to 2.7416 | met |
+| supply_min | 0.363095 V (at least 0.33) at typical band=0; 8 values from 0.3631 to 0.38136 | met |
+| supply_max | 0.389938 V (at most 0.41) at typical band=31; 8 values from 0.37017 to 0.38994 | met |
+| supply_min_mismatch | 0.353543 V (at least 0.33) at typical band=0 sample 2; 10 values from 0.35354 to 0.38177 | met |
+| supply_max_mismatch | 0.391441 V (at most 0.41) at typical band=31 sample 5; 10 values from 0.3609 to 0.39144 | met |
+| spur_610 | -48.3935 dBc (at most -45) at slow_cold band=31; 8 values from -58.359 to -48.394 | met |
+| spur_1220 | -71.7538 dBc (at most -45) at slow_cold band=31; 8 values from -86.784 to -71.754 | met |
+| wakeup | 151.092 ns (at most 200) at slow_cold band=31; 8 values from 40.418 to 151.09 | met |
+| startup | 29.3558 ns (at most 60) at slow_hot band=31; 8 values from 12.633 to 29.356 | met |
 | loop_stability | 0 (at most 0) at typical band=0; 8 values from 0 to 0 | met |
-| drain_peak | 1.28155 V (at most 1.32) at typical band=0; 8 values from 1.0093 to 1.2815 | met |
+| drain_peak | 1.28514 V (at most 1.32) at typical band=0; 8 values from 1.0095 to 1.2851 | met |
 | function_typical | 1 (at least 1) at typical band=0; 2 values from 1 to 1 | met |
 | function | 1 (at least 1) at typical band=0; 8 values from 1 to 1 | met |
-| active_power | 9.93593 mW (at most 10) at typical | met |
-| powerdown_current | 6.52261 uA (at most 20) at fast_cold temp=85 | met |
+| active_power | 9.82878 mW (at most 10) at typical | met |
+| powerdown_current | 6.54973 uA (at most 20) at fast_cold temp=85 | met |
 | model_agreement | there is no [[bench]] named model yet | not met, pending |
-| logic_bench | there is no [[bench]] named logic yet | not met, pending |
-| logic_reset | there is no [[bench]] named logic yet | not met, pending |
-| flow_routed | there is no [[bench]] named flow yet | not met, pending |
-| flow_setup | there is no [[bench]] named flow yet | not met, pending |
-| flow_hold | there is no [[bench]] named flow yet | not met, pending |
-| rewake_wakeup | 91.1302 ns (at most 200) at fast_cold band=0; 2 values from 69.595 to 91.13 | met |
+| logic_bench | 1 of 1 runs gave no value: at typical, no line 'failures = number' was printed (only: checks, unknown_outputs); see build/signoff/agrilo/spec/logic/typical/command.log | not met, pending |
+| logic_reset | 0 (at most 0) at typical | met |
+| flow_routed | 0 (at most 0) at typical | met |
+| flow_setup | 0.0895 ns (at least 0) at typical | met |
+| flow_hold | 0.1885 ns (at least 0) at typical | met |
+| rewake_wakeup | 91.112 ns (at most 200) at fast_cold band=0; 2 values from 69.989 to 91.112 | met |
 | rewake_start_code | 6 (at least 6, at most 6) at slow_hot band=0; 2 values from 6 to 6 | met |
-| rewake_drain_peak | 1.26259 V (at most 1.32) at fast_cold band=0; 2 values from 1.0717 to 1.2626 | met |
+| rewake_drain_peak | 1.26316 V (at most 1.32) at fast_cold band=0; 2 values from 1.0723 to 1.2632 | met |
 | late_kicks | 0 (at most 0) at typical band=0; 8 values from 0 to 0 | met |
-| device_stress | 1.2825 V (at most 1.32) at slow_cold vlo=0.41; 8 values from 1.12 to 1.2825 | met |
+| device_stress | 1.28253 V (at most 1.32) at slow_cold vlo=0.41; 8 values from 1.12 to 1.2825 | met |
 | iq_spacing | 5.91607 ps (at most 15) at slow_cold; 4 values from 2.9809 to 5.9161 | met |
 | bias_stability | 0 dB (at most 1) at typical; 4 values from 0 to 0 | met |
 
 Stretch rows and notes printed by the spec check:
 
-- lo_buffer: simulated from the SPICE netlist, with no layout extracted
-- lo_buffer, comparator, startup, logic_buf, tspc_dff and 3 more: simulated from the SPICE netlist, with no layout extracted
-- stretch row spur_610_stretch, missed on the schematic: -48.5167 dBc (at most -55) at slow_cold band=31; 8 values from -57.76 to -48.517, 5 outside
-- stretch row spur_1220_stretch, met on the schematic: -71.3867 dBc (at most -55) at slow_cold band=31; 8 values from -86.218 to -71.387
+- comparator, startup, logic_buf, tspc_dff, noc and 2 more: simulated from the SPICE netlist, with no layout extracted
+- stretch row spur_610_stretch, missed on the schematic: -48.3935 dBc (at most -55) at slow_cold band=31; 8 values from -58.359 to -48.394, 5 outside
+- stretch row spur_1220_stretch, met on the schematic: -71.7538 dBc (at most -55) at slow_cold band=31; 8 values from -86.784 to -71.754
 - function_typical: the first proof of the whole circuit is taken at the typical corner alone
 - active_power: the specification states active power at the typical corner, at 2.44 GHz
 - powerdown_current: the specification states power-down current at the fast corner, 85 C
@@ -97,25 +97,27 @@ Stretch rows and notes printed by the spec check:
 - flow_routed: the flow script times the slow and fast Liberty corners itself
 - flow_setup: the flow script times the slow and fast Liberty corners itself
 - flow_hold: the flow script times the slow and fast Liberty corners itself
-- stretch row phase_noise, met on the schematic: -128.463 dBc/Hz (at most -110) at slow_hot; 4 values from -130.47 to -128.46
+- stretch row phase_noise, met: -128.465 dBc/Hz (at most -110) at slow_hot; 4 values from -130.47 to -128.47
 - rewake_wakeup: a second wake is judged where the converter is weakest and where the rail is highest
 - rewake_start_code: a second wake is judged where the converter is weakest and where the rail is highest
 - rewake_drain_peak: a second wake is judged where the converter is weakest and where the rail is highest
 - noc, sc_driver, comparator, tspc_dff, logic_buf: simulated from the SPICE netlist, with no layout extracted
 - not run, as no row uses them: supply_transfer, converter, startup, comparator, divider_pdown, band_step
+- commands that simulate no corner: logic (the logic is simulated in Icarus, where no corner applies), flow (the script runs the OpenROAD flow once and times the slow and fast Liberty corners itself)
+- the project's own commands, whose figures are taken as printed: logic, flow
 
-The loop bench figures of each run (extracted core, schematic cells):
+The loop bench figures of each run (extracted core and LO buffer, schematic cells):
 
-| run | wake-up (ns) | start-up (ns) | drain peak (V) | vlo min / mean / max (V) | spur 610 / 1220 (dBc) | phase-only 610 / 1220 (dBc) | swing / vlo | code | code changes | works | wall time (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical, band 0 | 85.2 | 16.3 | 1.282 | 0.363 / 0.366 / 0.370 | -57.8 / -85.0 | -72.8 / -65.9 | 2.78 | 5 | 0 | 1 | 25.2 |
-| typical, band 31 | 40.4 | 18.3 | 1.132 | 0.381 / 0.385 / 0.390 | -54.8 / -86.2 | -69.4 / -83.9 | 2.70 | 8 | 0 | 1 | 25.1 |
-| slow_cold, band 0 | 67.0 | 25.3 | 1.080 | 0.381 / 0.384 / 0.387 | -54.6 / -74.9 | -71.3 / -66.1 | 2.76 | 18 | 0 | 1 | 23.4 |
-| slow_cold, band 31 | 151.6 | 28.3 | 1.029 | 0.368 / 0.375 / 0.381 | -48.5 / -71.4 | -60.6 / -70.8 | 2.67 | 24 | 0 | 1 | 23.6 |
-| slow_hot, band 0 | 63.5 | 27.1 | 1.072 | 0.380 / 0.384 / 0.389 | -54.2 / -78.0 | -75.7 / -62.6 | 2.75 | 18 | 0 | 1 | 23.3 |
-| slow_hot, band 31 | 123.1 | 29.4 | 1.009 | 0.371 / 0.376 / 0.380 | -50.4 / -74.2 | -62.8 / -66.3 | 2.62 | 24 | 0 | 1 | 22.2 |
-| fast_cold, band 0 | 96.3 | 12.6 | 1.262 | 0.373 / 0.376 / 0.380 | -57.1 / -84.3 | -71.9 / -62.3 | 2.80 | 5 | 0 | 1 | 25.9 |
-| fast_cold, band 31 | 44.2 | 13.4 | 1.161 | 0.366 / 0.370 / 0.376 | -55.2 / -83.4 | -75.0 / -61.7 | 2.73 | 7 | 0 | 1 | 25.4 |
+| run | wake-up (ns) | start-up (ns) | drain peak (V) | vlo min / mean / max (V) | spur 610 / 1220 (dBc) | phase-only 610 / 1220 (dBc) | swing / vlo | code | code changes | works | ready (ns) | alarm (ns) | wall time (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical, band 0 | 85.2 | 16.3 | 1.285 | 0.363 / 0.367 / 0.370 | -58.4 / -84.9 | -74.3 / -65.9 | 2.78 | 5 | 0 | 1 | 131.0 | 0.0 | 26.2 |
+| typical, band 31 | 40.4 | 18.1 | 1.132 | 0.380 / 0.385 / 0.390 | -55.4 / -86.8 | -70.2 / -97.8 | 2.70 | 8 | 0 | 1 | 119.5 | 0.0 | 25.8 |
+| slow_cold, band 0 | 65.1 | 25.3 | 1.080 | 0.381 / 0.385 / 0.388 | -54.7 / -74.4 | -71.1 / -64.4 | 2.77 | 18 | 0 | 1 | 133.6 | 0.0 | 25.0 |
+| slow_cold, band 31 | 151.1 | 28.1 | 1.029 | 0.369 / 0.375 / 0.381 | -48.4 / -71.8 | -59.6 / -79.4 | 2.67 | 24 | 0 | 1 | 177.8 | 0.0 | 23.2 |
+| slow_hot, band 0 | 53.7 | 26.3 | 1.072 | 0.381 / 0.385 / 0.389 | -54.3 / -78.0 | -75.4 / -63.8 | 2.75 | 18 | 0 | 1 | 131.6 | 0.0 | 23.2 |
+| slow_hot, band 31 | 123.1 | 29.4 | 1.010 | 0.370 / 0.376 / 0.381 | -50.7 / -73.6 | -62.9 / -64.8 | 2.62 | 24 | 0 | 1 | 180.2 | 0.0 | 22.3 |
+| fast_cold, band 0 | 91.1 | 12.6 | 1.263 | 0.373 / 0.377 / 0.381 | -57.5 / -84.9 | -72.5 / -62.1 | 2.80 | 5 | 0 | 1 | 142.8 | 0.0 | 26.8 |
+| fast_cold, band 31 | 44.2 | 13.4 | 1.162 | 0.367 / 0.371 / 0.376 | -54.7 / -83.8 | -71.4 / -62.2 | 2.73 | 7 | 0 | 1 | 119.8 | 0.0 | 26.3 |
 
 The spur rows count AM and PM together, and the phase-only sidebands are printed beside them.
 With four phases the sideband at 2 f_sw lies far under its row, and the one at f_sw is the larger.
@@ -148,26 +150,26 @@ loop runs at typical.
 
 | other long run | wall time (min) |
 |---|---|
-| loop typical_band_0_sample_1 | 22.6 |
-| loop typical_band_0_sample_2 | 22.9 |
-| loop typical_band_0_sample_3 | 21.9 |
-| loop typical_band_0_sample_4 | 22.3 |
-| loop typical_band_0_sample_5 | 22.4 |
-| loop typical_band_31_sample_1 | 21.9 |
-| loop typical_band_31_sample_2 | 22.7 |
-| loop typical_band_31_sample_3 | 22.1 |
-| loop typical_band_31_sample_4 | 22.9 |
-| loop typical_band_31_sample_5 | 22.9 |
-| pdown fast_cold_temp_85 | 7.4 |
-| power typical | 14.7 |
-| rewake fast_cold_band_0 | 22.4 |
-| rewake slow_hot_band_0 | 19.2 |
+| loop typical_band_0_sample_1 | 25.9 |
+| loop typical_band_0_sample_2 | 25.8 |
+| loop typical_band_0_sample_3 | 25.8 |
+| loop typical_band_0_sample_4 | 26.5 |
+| loop typical_band_0_sample_5 | 26.7 |
+| loop typical_band_31_sample_1 | 26.2 |
+| loop typical_band_31_sample_2 | 24.7 |
+| loop typical_band_31_sample_3 | 25.3 |
+| loop typical_band_31_sample_4 | 25.8 |
+| loop typical_band_31_sample_5 | 26.2 |
+| pdown fast_cold_temp_85 | 6.5 |
+| power typical | 17.4 |
+| rewake fast_cold_band_0 | 24.8 |
+| rewake slow_hot_band_0 | 22.1 |
 
-The whole CI run took 77 minutes of wall time, where the plan allows 60 and aims at 30, and a
-long run took 15 to 26 minutes where the plan aims at 10 CPU-minutes. For its last 8 minutes,
-while the last rewake run, the planted faults and `signoff/vco_core.toml` ran, a run of `make
-mismatch-corners` at nice 19 used the cores that CI left idle. Every long run simulates the whole
-macro, 680 PSP transistors, of which 400 are in the four-phase converter, and the evaluation of
+The whole CI run took 86 minutes of wall time, where the plan allows 60 and aims at 30, and a
+long run took 17 to 27 minutes where the plan aims at 10 CPU-minutes. The long runs took 1 to 3
+minutes more than in the previous CI run (77 minutes), which simulated the LO buffer from its
+schematic, and the OpenROAD flow of the logic took 3.7 minutes of one core. Every long run simulates the
+whole macro, about 680 PSP transistors, of which 400 are in the four-phase converter, and the evaluation of
 the transistor model is about 80 percent of its CPU time. The benches that run the whole macro
 integrate with the trapezoidal rule at reltol 1e-3 with an 8 ps step limit and ngspice's default
 truncation tolerance (`set xtrtol=7`, since the logic's XSPICE devices would lower it to 1).
@@ -184,7 +186,7 @@ loop --corner typical --samples 0`, drawn by `measure/plot_loop.py`; extracted c
 cells). They were drawn on the commit before the present integration settings, with a 10 ps step
 limit, trtol at 1 and a 250 ns wake span, and were not drawn again. At band 0 `vlo` overshoots to
 about 0.455 V for about 40 ns of the wake, while the code steps down from the start code, and the
-drains peak at 1.284 V (1.282 V in the CI run above).
+drains peak at 1.284 V (1.285 V in the CI run above, with the extracted LO buffer).
 
 ## Running it
 

@@ -28,7 +28,7 @@ Both outputs are macro ports, driven through a `logic_buf` each, and the loop be
 
 ## Reset test
 
-`benches/logic_reset.sv` (bench `logic`, run in Icarus with no corner) starts with every input unknown, asserts `rst_n` and `en` low at 0.5 ns, and then checks all 13 output bits after power-up, a first wake of 200 random decisions, `en` low with the clock stopped high and then unknown, a second wake without reset, and `rst_n` low during a wake with `below` unknown. It prints `unknown_outputs = 0` over 608 checks.
+`benches/logic_reset.sv` (bench `logic`, run in Icarus with no corner) starts with every input unknown, asserts `rst_n` and `en` low at 0.5 ns, and then checks all 13 output bits after power-up, a first wake of 200 random decisions, `en` low with the clock stopped high and then unknown, a second wake without reset, and `rst_n` low during a wake with `below` unknown. It prints `unknown_outputs = 0` over 608 checks, in the final CI run too.
 
 A clear that is asserted from time zero by a variable's initial value gives Icarus no falling edge, so the registers stayed unknown in the first version of the test. In hardware the clear acts as a level. The test now starts the clears unknown and asserts them at 0.5 ns, as a supply ramp does.
 
@@ -48,7 +48,7 @@ The port budgets count from the mean clock arrival at the registers (0.42 ns at 
 
 The die is 62 by 62 um. The stock power grid needs a die of about 90 um for its ring and TopMetal straps (PDN-0185), so `flow/pdn.tcl` straps the Metal1 rails on Metal4 alone. Tracks, the global routing adjustment and the clock tree settings follow the kit's known traps.
 
-A scratch run of the script on the final RTL gave no routing violation, a setup slack of 0.0895 ns (slow corner) and a hold slack of 0.1885 ns (fast corner).
+A scratch run of the script on the final RTL gave no routing violation, a setup slack of 0.0895 ns (slow corner) and a hold slack of 0.1885 ns (fast corner), and the final CI run (commit "Logic: ready and alarm outputs on the macro's ports...") gave the same three figures in 3.7 minutes. In that run `ready` rose 119.5 to 180.2 ns after `en` in the eight loop runs (latest at slow_hot, band 31), never fell again, and `alarm` stayed low.
 
 ## Failures
 

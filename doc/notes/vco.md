@@ -441,7 +441,7 @@ Both coverage rows hold on the extracted core: code 31 reaches at most 2.2752 GH
 
 `layout/lo_buffer.tcl` draws the buffer as one NMOS row on the vss rail and one PMOS row under the vdd rail, with seven Metal3 tracks between them. The lo_p half lies on the right and the lo_n half mirrors it, with the same device order and the same track for each mirrored net (gate, amp, the cross-coupled pair's outputs, the restored outputs and the header nodes). The en inverter and the footer, split into two mirrored halves, sit on the centre line. The NAND with `arm` and the output inverter exist only in the lo_p half, and the 5 um dummy load CDR stands in their place in the lo_n half. `clk_raw` and `clk_dummy` change tracks at the centre, so each half carries its own pair output on the same track. Each coupling capacitor sits at its outer edge under its tank pin (TopMetal1), with its 38 um feedback resistor drawn as four 9.5 um segments in series beside it. The cross-coupled PMOS devices have their bodies on the header nodes, so each sits in its own n-well island, 1.85 um from the vdd wells (NW.b1). The helper procedures that both layout scripts use are in `layout/draw.tcl`. The schematic's six wire estimates (2 and 3 fF) left the schematic with the layout, and both configurations now simulate the extracted buffer with its fingers merged (`build/extracted/lo_buffer_merged.spice`).
 
-The cell is 66.4 x 15.4 um (1,022.6 um2 from the lvs check). `signoff run signoff/vco_core.toml` gives zero DRC errors and an LVS match for both cells, and the coverage rows are met on the extracted core with the extracted buffer at every corner: code 31 reaches at most 2.2876 GHz (fast_cold, 0.41 V), code 0 at least 2.6064 GHz (slow_cold, 0.33 V) (scratch run in a working copy of this revision, before the final CI run).
+The cell is 66.4 x 15.4 um (1,022.6 um2 from the lvs check). `signoff run signoff/vco_core.toml` gives zero DRC errors and an LVS match for both cells, and the coverage rows are met on the extracted core with the extracted buffer at every corner: code 31 reaches at most 2.2876 GHz (fast_cold, 0.41 V), code 0 at least 2.6064 GHz (slow_cold, 0.33 V). These figures come from a scratch run before the final CI run, which gave the same figures and ended SIGNOFF PASS vco_core (commit "Logic: ready and alarm outputs on the macro's ports...").
 
 | net | extracted (fF) | mirrored net | extracted (fF) | schematic estimate (fF) |
 |---|---|---|---|---|
@@ -451,7 +451,7 @@ The cell is 66.4 x 15.4 um (1,022.6 um2 from the lvs check). `signoff run signof
 | clk_rest | 3.90 | dummy_rest | 3.81 | none |
 | clk_n | 6.41 | clk | 4.56 | none |
 
-The extracted wiring is about 38 fF more than the estimates, of which about 2 fF on each gate node is the coupling capacitor's Metal5 bottom plate. The active power row had 64 uW of margin, so the power bench was run with the extracted buffer before it was taken: 9.904 mW at typical against 9.936 mW with the schematic buffer (`signoff sim signoff/agrilo.toml power --corner typical --samples 0` in a scratch copy of the previous revision with the buffer's layout key added, extracted without merged fingers). The power fell by 32 uW. The extracted devices carry `pre_layout=0`, which drops the model's own estimate of the overlap capacitance, as in the core, but we have not split the difference into its causes.
+The extracted wiring is about 38 fF more than the estimates, of which about 2 fF on each gate node is the coupling capacitor's Metal5 bottom plate. The active power row had 64 uW of margin, so the power bench was run with the extracted buffer before it was taken: 9.904 mW at typical against 9.936 mW with the schematic buffer (`signoff sim signoff/agrilo.toml power --corner typical --samples 0` in a scratch copy of the previous revision with the buffer's layout key added, extracted without merged fingers). The power fell by 32 uW. The extracted devices carry `pre_layout=0`, which drops the model's own estimate of the overlap capacitance, as in the core, but we have not split the difference into its causes. The final CI run, with the extracted buffer and the ready and alarm buffers, read 9.829 mW.
 
 ### Failures met, LO buffer layout
 
