@@ -24,7 +24,7 @@ Both outputs are macro ports, driven through a `logic_buf` each, and the loop be
 
 ## Late select
 
-`below` and `above` arrive late in the half period, so the next code, the hold flag and the step flag are worked out for a `below` decision and for an `above` decision from the registers alone, and the two decisions only select between them in `dcm_select`. That module carries `keep_hierarchy`, because synthesis otherwise folds the selection back into the adders. The counter's behaviour is unchanged: 2,000,000 random decisions with `en` and `rst_n` toggling gave the same `code`, `mod_en` and `pre_en` as the previous revision (scratch Icarus bench, not committed).
+`below` and `above` arrive late in the half period, so the next code, the hold flag and the step flag are worked out for a `below` decision and for an `above` decision from the registers alone, and the two decisions only select between them in `dcm_select`. That module carries `keep_hierarchy`, because synthesis otherwise folds the selection back into the adders. The counter's behaviour is unchanged. 2,000,000 random decisions with `en` and `rst_n` toggling gave the same `code`, `mod_en` and `pre_en` as the previous revision in a scratch Icarus bench, and a scratch Yosys equivalence check (`equiv_make`, `equiv_simple` and `equiv_induct` on both flattened designs, with the asynchronous clear made synchronous by `async2sync`) proved the three outputs equal. Neither check is committed.
 
 ## Reset test
 
