@@ -48,7 +48,7 @@ The port budgets count from the mean clock arrival at the registers (0.42 ns at 
 
 The die is 62 by 62 um. The stock power grid needs a die of about 90 um for its ring and TopMetal straps (PDN-0185), so `flow/pdn.tcl` straps the Metal1 rails on Metal4 alone. Tracks, the global routing adjustment and the clock tree settings follow the kit's known traps.
 
-A scratch run of the script on the final RTL gave no routing violation, a setup slack of 0.0895 ns (slow corner) and a hold slack of 0.1885 ns (fast corner), and the final CI run (commit "Logic: ready and alarm outputs on the macro's ports...") gave the same three figures in 3.7 minutes. In that run `ready` rose 119.5 to 180.2 ns after `en` in the eight loop runs (latest at slow_hot, band 31), never fell again, and `alarm` stayed low.
+A scratch run of the script on the final RTL gave no routing violation, a setup slack of 0.0895 ns (slow corner) and a hold slack of 0.1885 ns (fast corner), and the final CI run (commit "Logic: ready and alarm outputs on the macro's ports...") gave the same three figures in 3.7 minutes. In that run `ready` rose 119.5 to 180.2 ns after `en` in the eight loop runs (latest at slow_hot, band 31; extracted core and LO buffer, schematic cells), never fell again, and `alarm` stayed low.
 
 ## Failures
 

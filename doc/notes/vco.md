@@ -443,6 +443,8 @@ Both coverage rows hold on the extracted core: code 31 reaches at most 2.2752 GH
 
 The cell is 66.4 x 15.4 um (1,022.6 um2 from the lvs check). `signoff run signoff/vco_core.toml` gives zero DRC errors and an LVS match for both cells, and the coverage rows are met on the extracted core with the extracted buffer at every corner: code 31 reaches at most 2.2876 GHz (fast_cold, 0.41 V), code 0 at least 2.6064 GHz (slow_cold, 0.33 V). These figures come from a scratch run before the final CI run, which gave the same figures and ended SIGNOFF PASS vco_core (commit "Logic: ready and alarm outputs on the macro's ports...").
 
+Each extracted figure below is the sum of the capacitors on that net in `build/extracted/lo_buffer.spice`, which `make extract` writes from the final layout before the fingers are merged.
+
 | net | extracted (fF) | mirrored net | extracted (fF) | schematic estimate (fF) |
 |---|---|---|---|---|
 | gate_p | 5.69 | gate_n | 5.67 | 2 |
