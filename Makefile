@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl test loop layout extract clean outside band-sweep delayed-clock mismatch-corners crossings band-steps pdown-presets sim-budget
+.PHONY: all netlist rtl test loop layout extract clean outside band-sweep delayed-clock mismatch-corners crossings band-steps pdown-presets sim-budget model-sequences datasheet-curves
 
 all: netlist rtl layout extract
 
@@ -62,9 +62,11 @@ doc/plots/%_layout.png: build/layout/%.gds measure/plot_layout.py
 # RUNS OUTSIDE CI
 # Each writes its runs under build/runs/NAME; the results are recorded in the design notes.
 SIM := signoff sim signoff/agrilo.toml
+comma := ,
+space := $(subst ,, )
 BANDS := $(shell seq -s, 0 31)
 
-outside: band-sweep delayed-clock mismatch-corners crossings band-steps pdown-presets
+outside: band-sweep delayed-clock mismatch-corners crossings band-steps pdown-presets model-sequences datasheet-curves
 
 # Every band code at fast_cold, with the comparator offsets at 3 sigma (4.2 mV) narrowing the window
 band-sweep: all
@@ -90,6 +92,28 @@ band-steps: all
 
 pdown-presets: all
 	$(SIM) pdown --corner fast_cold --at temp=85 --at state_i=0,1 --at state_q=0,1 -j 4 --out build/runs/pdown_presets
+
+# The model bench at every corner, then 1000 random bursts through the model with its parameters
+CORNERS := typical slow_cold slow_hot fast_cold
+MODEL := model/parameters.sv model/vco.sv model/converter.sv model/window.sv model/startup.sv model/agrilo_model.sv
+model-sequences: all build/python.stamp
+	$(SIM) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 --out build/runs/model
+	@mkdir -p build/runs/sequences
+	iverilog -g2012 -o build/runs/sequences/sequence_bench.vvp $(MODEL) model/sequence_bench.sv rtl/dcm_ctrl.sv
+	for corner in $(CORNERS); do \
+	  mkdir -p build/runs/sequences/$$corner; \
+	  parameters=build/runs/model/spec/model/$$corner/model_parameters.txt; \
+	  vvp -n build/runs/sequences/sequence_bench.vvp +params=$$parameters +bursts=1000 +seed=2024 \
+	    +vdd=$$(sed -n 's/^# vdd = //p' $$parameters) +records=build/runs/sequences/$$corner/records.txt \
+	    > build/runs/sequences/$$corner/run.log & \
+	done; wait
+	python3 -m measure.sequences 1000 doc/plots/model_wake_distribution.png $(addprefix build/runs/sequences/,$(addsuffix /records.txt,$(CORNERS)))
+
+# LO frequency at every band code and corner, and active power at five codes
+datasheet-curves: all build/python.stamp
+	$(SIM) power --corner typical --samples 0 --at band=0,8,16,24,31 -j 3 --out build/runs/power_bands
+	$(SIM) band_frequency --corner typical,slow_cold,slow_hot,fast_cold --samples 0 --at band=$(BANDS) -j 3 --out build/runs/band_frequency
+	python3 -m measure.plot_datasheet build/runs/band_frequency build/runs/power_bands doc/plots
 
 clean:
 	rm -rf build

@@ -5,18 +5,21 @@ from .spectrum import crossings
 AVERAGE_CYCLES = 16   # four switching periods of LO/4
 
 
-def wake_time(t, vlo, lo, t_enable, t_end, window=(0.33, 0.41), tolerance_hz=5e6, settle_span=25e-9):
+def wake_time(t, vlo, lo, t_enable, t_end, window=(0.33, 0.41), tolerance_hz=5e6, settle_span=25e-9,
+              ripple=None):
     """Time from enable until vlo stays in the window and the averaged LO stays near settled.
 
     Returns (wake_time, settled_frequency). wake_time is None when the record ends unsettled.
+    A model's vlo is its mean, and its ripple (peak to peak) is given apart.
     """
     t = np.asarray(t, dtype=float)
     vlo = np.asarray(vlo, dtype=float)
     lo = np.asarray(lo, dtype=float)
+    ripple = np.zeros_like(vlo) if ripple is None else np.asarray(ripple, dtype=float)
     if t[-1] < t_end:
         raise ValueError(f"record ends at {t[-1] * 1e9:.1f} ns, before {t_end * 1e9:.1f} ns")
     inside = (t >= t_enable) & (t <= t_end)
-    t, vlo, lo = t[inside], vlo[inside], lo[inside]
+    t, vlo, lo, ripple = t[inside], vlo[inside], lo[inside], ripple[inside]
 
     edges = crossings(t, lo, 0.0)
     tail = edges[edges >= t_end - settle_span]
@@ -34,7 +37,7 @@ def wake_time(t, vlo, lo, t_enable, t_end, window=(0.33, 0.41), tolerance_hz=5e6
     off = np.abs(averaged - settled) > tolerance_hz
     if np.any(off):
         bad_times.append(stamps[off][-1])
-    out = (vlo < window[0]) | (vlo > window[1])
+    out = (vlo - 0.5 * ripple < window[0]) | (vlo + 0.5 * ripple > window[1])
     if np.any(out):
         bad_times.append(t[out][-1])
 

@@ -95,6 +95,17 @@ def test_wake_waits_for_the_supply():
     assert abs(wake - 115e-9) < 0.1e-9
 
 
+def test_wake_counts_the_ripple_of_a_mean_supply():
+    # a mean of 0.40 V with 24 mV of ripple until 150 ns reaches 0.412 V
+    t, vlo, lo = wake_record(t_step=40e-9, t_vlo=20e-9)
+    vlo = np.full_like(t, 0.40)
+    ripple = np.where(t < 150e-9, 24e-3, 16e-3)
+    wake, _ = wake_time(t, vlo, lo, 5e-9, 255e-9, ripple=ripple)
+    assert abs(wake - 145e-9) < 0.1e-9
+    without, _ = wake_time(t, vlo, lo, 5e-9, 255e-9)
+    assert without < 60e-9
+
+
 def test_wake_counts_from_enable():
     t, vlo, lo = wake_record()
     late, _ = wake_time(t, vlo, lo, 20e-9, 255e-9)

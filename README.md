@@ -201,9 +201,9 @@ is signed off. SIGNOFF OPEN means that every failure is on the pending list in `
 |---|---|
 | `make` | netlists of every cell, the logic, the layouts of the core and the LO buffer (`build/layout/`) and their extractions with the fingers merged (`build/extracted/*_merged.spice`) |
 | `make loop` | the loop bench at the typical corner (both band ends), its figures and `doc/plots/loop_vlo.png`, `doc/plots/loop_lo.png` |
-| `make test` | the measurement tests (spur and wake-up readers, worst-case picker, waveform reader, kick count, status outputs, stress reader, band-step reader) |
+| `make test` | the measurement tests (spur and wake-up readers, worst-case picker, waveform reader, kick count, status outputs, stress reader, band-step reader, model block-deck reader, pushing step, long-sequence reader) |
 | `bash .ci/run` | what CI runs: installs the Python packages, builds, tests, then `signoff run` on each configuration in `signoff/` and prints the pending list |
-| `make outside` | the runs outside CI, one target each: `band-sweep`, `delayed-clock`, `mismatch-corners`, `crossings`, `band-steps`, `pdown-presets`; their results are in the design notes |
+| `make outside` | the runs outside CI, one target each: `band-sweep`, `delayed-clock`, `mismatch-corners`, `crossings`, `band-steps`, `pdown-presets`, `model-sequences` (the model bench at every corner, then 1000 random bursts through the model at each), `datasheet-curves` (LO frequency at every band code and corner, power at five codes); their results are in the design notes and the datasheet |
 
 A single bench at one corner runs with `signoff sim signoff/agrilo.toml BENCH --corner typical`.
 Add `--samples 0` to the loop bench to skip the mismatch samples.
@@ -215,10 +215,11 @@ Add `--samples 0` to the loop bench to skip the mismatch samples.
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | hand-written SPICE above the leaves: divider, module, converter, macro top, tank model |
 | `rtl/` | `dcm_ctrl` and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model of the loop (VCO, converter, window comparators, start-up) around the real `dcm_ctrl`, its parameter reader, and its wake and long-sequence testbenches |
 | `flow/` | the OpenROAD flow of `dcm_ctrl`: script, ORFS configuration and constraints |
 | `layout/` | the Magic scripts of the VCO core and the LO buffer, their shared helpers, the extraction configuration and the finger merger |
-| `benches/` | ngspice benches, the logic's reset test, and the corners of the range crossings |
+| `benches/` | ngspice benches, the model bench and its block decks (`benches/model/`), the logic's reset test and self-checking bench, and the corners of the range crossings |
 | `measure/` | measurement code for the benches, and the plots |
 | `tests/` | measurement tests, their input cases and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |

@@ -32,6 +32,23 @@ Both outputs are macro ports, driven through a `logic_buf` each, and the loop be
 
 A clear that is asserted from time zero by a variable's initial value gives Icarus no falling edge, so the registers stayed unknown in the first version of the test. In hardware the clear acts as a level. The test now starts the clears unknown and asserts them at 0.5 ns, as a supply ramp does.
 
+## Loop bench
+
+`benches/logic_bench.sv` (bench `logic`, after the reset test) runs `dcm_ctrl` inside the real-number model of the loop, with the model's parameters at typical from `tests/cases/model_typical.txt`. It counts decisions on the falling edge of `clk_cmp`, as the counter does, reads the two comparator decisions inside the model, works out what the rules allow and compares the outputs 1 ps later. After a mismatch it carries on from the counter's actual state, so one slip gives one line. Every comparison is a `===`, so an unknown output fails. It prints `checks` and `failures`.
+
+| rule | check |
+|---|---|
+| code step | +2 (capped at 31) for `below` while `pre_en` is high, otherwise +1 or -1, a step is followed by a decision that holds, the code stays in 1 to 31 and never moves without a decision |
+| `pre_en` | high from `en` until exactly the fourth decision in a row without `below`, then low until the next clear |
+| `ready` | rises exactly when `pre_en` has been low and the code still for the eight decisions before, stays set until `en` or `rst_n` falls, never rises while either is low |
+| `alarm` | rises after exactly eight pinned decisions and falls one decision after the first decision that is not pinned |
+| clears | code 6, `pre_en` 1, `ready` 0 and `alarm` 0 at each edge of `en` and `rst_n`, through the whole time `en` is low and at every clock while `rst_n` is held low |
+| settled | after each disturbance and 16 decisions without a step, `vlo` stays inside 0.33 to 0.41 V, the code does not move, `ready` is 1 and `alarm` 0 for 16 more decisions |
+
+The sequence is a first wake from reset at 1.2 V and band 15 with the hand-over, a second wake after 50 ns of `en` low with `rst_n` high (at 1.0 V, where the precharge steps the code by whole LSB), `rst_n` low for 40 ns two decisions after the precharge release, band steps of one LSB (15 to 16 and back, 0 to 1 and back, 31 to 30 and back), rail steps between 1.0 and 1.2 V, and a window moved out of reach above (0.70 and 0.75 V) and then below (0 and 0.05 V), each time until `alarm` rises at code 31 or 1, holds for 16 decisions and clears once the window is restored. Every wait is limited by a count of decisions, and a clock that stops for 500 ns or a run past 20 us of simulated time is a failure.
+
+The planted fault `tests/faults/early_precharge_release.patch` releases the precharge at the third quiet decision. The bench reports one failure for each wake under it.
+
 ## OpenROAD flow
 
 `flow/dcm_ctrl.sh` runs the stock ORFS flow for ihp-sg13g2 with sg13g2_stdcell on `rtl/dcm_ctrl.sv`, in the bench's own work folder and with one thread (bench `flow`, about 3.5 minutes). It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one session and prints the routing violations and the worst setup and hold slack over both.
