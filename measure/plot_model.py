@@ -20,7 +20,7 @@ def transistor_code(waves):
 
 def model_against_transistors(folder, out):
     model = np.loadtxt(folder / "model_trace.txt", skiprows=1)
-    waves = read_raw(folder / "wake.raw")
+    waves = read_raw(folder / "wake" / "wake.raw")
     t = signal(waves, "time") * 1e9
     fig, (ax_vlo, ax_code) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     ax_vlo.plot(t, signal(waves, "vlo"), lw=0.6, label="transistors")
@@ -43,11 +43,13 @@ def corners(folder, out_vlo, out_lo):
     fig_vlo, ax_vlo = plt.subplots(figsize=(6.4, 3.2))
     fig_lo, ax_lo = plt.subplots(figsize=(6.4, 3.2))
     for corner in CORNERS:
-        waves = read_raw(folder / corner / "wake.raw")
+        waves = read_raw(folder / corner / "wake" / "wake.raw")
         t = signal(waves, "time")
         ax_vlo.plot(t * 1e9, signal(waves, "vlo"), lw=0.6, label=corner)
         stamps, frequency = lo_frequency(t, signal(waves, "lo_p") - signal(waves, "lo_n"))
-        ax_lo.plot(stamps * 1e9, frequency / 1e9, lw=0.8, label=corner)
+        # Averages that still hold cycles from before the kick are left out
+        running = stamps > stamps[np.argmax(frequency > 1.9e9)] + 16 / frequency.max()
+        ax_lo.plot(stamps[running] * 1e9, frequency[running] / 1e9, lw=0.8, label=corner)
     for level in (0.33, 0.41):
         ax_vlo.axhline(level, color="k", lw=0.5, ls="--")
     ax_vlo.set_xlabel("time (ns)")
@@ -56,6 +58,7 @@ def corners(folder, out_vlo, out_lo):
     ax_vlo.legend(fontsize=7)
     ax_lo.set_xlabel("time (ns)")
     ax_lo.set_ylabel("LO, 16-cycle average (GHz)")
+    ax_lo.set_xlim(0, 250)
     ax_lo.legend(fontsize=7)
     for fig, path in [(fig_vlo, out_vlo), (fig_lo, out_lo)]:
         fig.tight_layout()

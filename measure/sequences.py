@@ -7,6 +7,7 @@ import numpy as np
 WINDOW = (0.33, 0.41)
 TOLERANCE_HZ = 5e6
 SETTLE_SPAN = 25e-9
+STEP_GUARD = 5e-9     # a record is stamped at its last LO edge but holds samples up to its clock edge
 
 
 class SequenceError(ValueError):
@@ -50,7 +51,7 @@ def burst_wake(burst):
     transistor benches read them.
     """
     rise = burst["rise"]
-    steps = [time for time, kind, _ in burst["events"] if kind != "band_jump" and time > rise]
+    steps = [time - STEP_GUARD for time, kind, _ in burst["events"] if kind != "band_jump" and time > rise]
     end = min(steps + [burst["fall"]])
     records = burst["records"]
     records = records[(records[:, 0] > rise) & (records[:, 0] <= end)]

@@ -4,7 +4,7 @@ module sequence_bench
     import model_parameters::*;
 ;
 
-    localparam real STEP = 20e-12;
+    localparam real STEP = 50e-12;
 
     real        vdd, vref_lo, vref_hi;
     logic       en, rst_n;

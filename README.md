@@ -43,14 +43,14 @@ soon as the divider has run. Two status outputs tell the integrator that the loo
 
 ## Results
 
-The figures below come from the final run of `bash .ci/run` on a clean clone on 2026-12-21
-(commit "Logic: ready and alarm outputs on the macro's ports..."), with an empty HOME and CI=true. It ran
+The figures below come from the final run of `bash .ci/run` on a clean clone on 2026-12-22
+(commit "Real-number model of the loop with its block decks and model bench..."), with an empty HOME and CI=true. It ran
 `signoff run signoff/agrilo.toml` and `signoff run signoff/vco_core.toml` at the four corners of
 the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C), slow_hot (ss, 1.0 V,
 85 C) and fast_cold (ff, 1.2 V, -20 C). Every bench simulates the VCO core and the LO buffer as
 extracted from their layouts (`build/extracted/*_merged.spice`) and every other cell from its
 schematic. Rows
-that are not met stand in `signoff/pending` with their figures. The run ended SIGNOFF OPEN agrilo and SIGNOFF PASS vco_core, with exit code 0.
+that are not met stand in `signoff/pending` with their figures. The run ended SIGNOFF OPEN agrilo (open: spec, where only model_agreement fails, and it is pending) and SIGNOFF PASS vco_core, with exit code 0. `signoff run signoff/vco_core.toml --release` gave SIGNOFF PASS on 2026-12-22, run in the working tree while this revision was made, with the core, the buffer and their configuration as committed. The release run of `signoff/agrilo.toml` has not been made, because its pending rows are open.
 
 | row | limit and figure | status |
 |---|---|---|
@@ -70,8 +70,8 @@ that are not met stand in `signoff/pending` with their figures. The run ended SI
 | function | 1 (at least 1) at typical band=0; 8 values from 1 to 1 | met |
 | active_power | 9.82878 mW (at most 10) at typical | met |
 | powerdown_current | 6.54973 uA (at most 20) at fast_cold temp=85 | met |
-| model_agreement | there is no [[bench]] named model yet | not met, pending |
-| logic_bench | 1 of 1 runs gave no value: at typical, no line 'failures = number' was printed (only: checks, unknown_outputs); see build/signoff/agrilo/spec/logic/typical/command.log | not met, pending |
+| model_agreement | 56.12 % (at most 15) at fast_cold; 4 values from 21.28 to 56.12, 4 outside | not met, pending |
+| logic_bench | 0 (at most 0) at typical | met |
 | logic_reset | 0 (at most 0) at typical | met |
 | flow_routed | 0 (at most 0) at typical | met |
 | flow_setup | 0.0895 ns (at least 0) at typical | met |
@@ -82,6 +82,7 @@ that are not met stand in `signoff/pending` with their figures. The run ended SI
 | late_kicks | 0 (at most 0) at typical band=0; 8 values from 0 to 0 | met |
 | device_stress | 1.28253 V (at most 1.32) at slow_cold vlo=0.41; 8 values from 1.12 to 1.2825 | met |
 | iq_spacing | 5.91607 ps (at most 15) at slow_cold; 4 values from 2.9809 to 5.9161 | met |
+| converter_rout | 10.54 ohm (at most 18) at slow_cold; 4 values from 6.658 to 10.54 | met |
 | bias_stability | 0 dB (at most 1) at typical; 4 values from 0 to 0 | met |
 
 Stretch rows and notes printed by the spec check:
@@ -92,6 +93,7 @@ Stretch rows and notes printed by the spec check:
 - function_typical: the first proof of the whole circuit is taken at the typical corner alone
 - active_power: the specification states active power at the typical corner, at 2.44 GHz
 - powerdown_current: the specification states power-down current at the fast corner, 85 C
+- tspc_dff, noc, sc_driver, sc_cell, comparator and 2 more: simulated from the SPICE netlist, with no layout extracted
 - logic_bench: logic benches run in Icarus with no corner
 - logic_reset: logic benches run in Icarus with no corner
 - flow_routed: the flow script times the slow and fast Liberty corners itself
@@ -102,25 +104,40 @@ Stretch rows and notes printed by the spec check:
 - rewake_start_code: a second wake is judged where the converter is weakest and where the rail is highest
 - rewake_drain_peak: a second wake is judged where the converter is weakest and where the rail is highest
 - noc, sc_driver, comparator, tspc_dff, logic_buf: simulated from the SPICE netlist, with no layout extracted
-- not run, as no row uses them: supply_transfer, converter, startup, comparator, divider_pdown, band_step
+- not run, as no row uses them: supply_transfer, converter, startup, comparator, divider_pdown, band_frequency, band_step
 - commands that simulate no corner: logic (the logic is simulated in Icarus, where no corner applies), flow (the script runs the OpenROAD flow once and times the slow and fast Liberty corners itself)
-- the project's own commands, whose figures are taken as printed: logic, flow
+- the project's own commands, whose figures are taken as printed: model, logic, flow
 
 The loop bench figures of each run (extracted core and LO buffer, schematic cells):
 
 | run | wake-up (ns) | start-up (ns) | drain peak (V) | vlo min / mean / max (V) | spur 610 / 1220 (dBc) | phase-only 610 / 1220 (dBc) | swing / vlo | code | code changes | works | ready (ns) | alarm (ns) | wall time (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical, band 0 | 85.2 | 16.3 | 1.285 | 0.363 / 0.367 / 0.370 | -58.4 / -84.9 | -74.3 / -65.9 | 2.78 | 5 | 0 | 1 | 131.0 | 0.0 | 26.2 |
-| typical, band 31 | 40.4 | 18.1 | 1.132 | 0.380 / 0.385 / 0.390 | -55.4 / -86.8 | -70.2 / -97.8 | 2.70 | 8 | 0 | 1 | 119.5 | 0.0 | 25.8 |
-| slow_cold, band 0 | 65.1 | 25.3 | 1.080 | 0.381 / 0.385 / 0.388 | -54.7 / -74.4 | -71.1 / -64.4 | 2.77 | 18 | 0 | 1 | 133.6 | 0.0 | 25.0 |
-| slow_cold, band 31 | 151.1 | 28.1 | 1.029 | 0.369 / 0.375 / 0.381 | -48.4 / -71.8 | -59.6 / -79.4 | 2.67 | 24 | 0 | 1 | 177.8 | 0.0 | 23.2 |
-| slow_hot, band 0 | 53.7 | 26.3 | 1.072 | 0.381 / 0.385 / 0.389 | -54.3 / -78.0 | -75.4 / -63.8 | 2.75 | 18 | 0 | 1 | 131.6 | 0.0 | 23.2 |
-| slow_hot, band 31 | 123.1 | 29.4 | 1.010 | 0.370 / 0.376 / 0.381 | -50.7 / -73.6 | -62.9 / -64.8 | 2.62 | 24 | 0 | 1 | 180.2 | 0.0 | 22.3 |
-| fast_cold, band 0 | 91.1 | 12.6 | 1.263 | 0.373 / 0.377 / 0.381 | -57.5 / -84.9 | -72.5 / -62.1 | 2.80 | 5 | 0 | 1 | 142.8 | 0.0 | 26.8 |
-| fast_cold, band 31 | 44.2 | 13.4 | 1.162 | 0.367 / 0.371 / 0.376 | -54.7 / -83.8 | -71.4 / -62.2 | 2.73 | 7 | 0 | 1 | 119.8 | 0.0 | 26.3 |
+| typical, band 0 | 85.2 | 16.3 | 1.285 | 0.363 / 0.367 / 0.370 | -58.4 / -84.9 | -74.3 / -65.9 | 2.78 | 5 | 0 | 1 | 131.0 | 0.0 | 28.6 |
+| typical, band 31 | 40.4 | 18.1 | 1.132 | 0.380 / 0.385 / 0.390 | -55.4 / -86.8 | -70.2 / -97.8 | 2.70 | 8 | 0 | 1 | 119.5 | 0.0 | 27.9 |
+| slow_cold, band 0 | 65.1 | 25.3 | 1.080 | 0.381 / 0.385 / 0.388 | -54.7 / -74.4 | -71.1 / -64.4 | 2.77 | 18 | 0 | 1 | 133.6 | 0.0 | 26.7 |
+| slow_cold, band 31 | 151.1 | 28.1 | 1.029 | 0.369 / 0.375 / 0.381 | -48.4 / -71.8 | -59.6 / -79.4 | 2.67 | 24 | 0 | 1 | 177.8 | 0.0 | 25.4 |
+| slow_hot, band 0 | 53.7 | 26.3 | 1.072 | 0.381 / 0.385 / 0.389 | -54.3 / -78.0 | -75.4 / -63.8 | 2.75 | 18 | 0 | 1 | 131.6 | 0.0 | 25.6 |
+| slow_hot, band 31 | 123.1 | 29.4 | 1.010 | 0.370 / 0.376 / 0.381 | -50.7 / -73.6 | -62.9 / -64.8 | 2.62 | 24 | 0 | 1 | 180.2 | 0.0 | 24.3 |
+| fast_cold, band 0 | 91.1 | 12.6 | 1.263 | 0.373 / 0.377 / 0.381 | -57.5 / -84.9 | -72.5 / -62.1 | 2.80 | 5 | 0 | 1 | 142.8 | 0.0 | 29.0 |
+| fast_cold, band 31 | 44.2 | 13.4 | 1.162 | 0.367 / 0.371 / 0.376 | -54.7 / -83.8 | -71.4 / -62.2 | 2.73 | 7 | 0 | 1 | 119.8 | 0.0 | 28.7 |
 
 The spur rows count AM and PM together, and the phase-only sidebands are printed beside them.
 With four phases the sideband at 2 f_sw lies far under its row, and the one at f_sw is the larger.
+
+The model bench (`benches/model.py`) runs the block decks of the real-number model and a 250 ns
+transistor wake at band 31 at each corner, and compares the two wake-up times (model notes). The
+model settles at the transistors' LO within 1 MHz but wakes 21 to 56 percent sooner, so
+`model_agreement` is not met and stands in `signoff/pending`. `converter_rout` is the whole
+converter's output resistance at a 2.2 GHz LO from the same bench. The logic bench ran the reset
+test (608 checks, 0 unknown outputs) and the self-checking bench around the model at typical
+(3288 checks, 0 failures).
+
+| corner | model wake-up (ns) | transistor wake-up (ns) | wake_error_pct | model / transistor LO (GHz) | rout_full_ohm | wall time (min) |
+|---|---|---|---|---|---|---|
+| typical | 31.9 | 40.5 | 21.3 | 2.2060 / 2.2068 | 6.70 | 22.1 |
+| slow_cold | 105.2 | 157.2 | 33.1 | 2.1470 / 2.1477 | 10.54 | 20.5 |
+| slow_hot | 75.4 | 125.5 | 39.9 | 2.1381 / 2.1391 | 10.26 | 21.0 |
+| fast_cold | 19.4 | 44.2 | 56.1 | 2.2847 / 2.2850 | 6.66 | 24.3 |
 
 ### Layout
 
@@ -150,25 +167,28 @@ loop runs at typical.
 
 | other long run | wall time (min) |
 |---|---|
-| loop typical_band_0_sample_1 | 25.9 |
-| loop typical_band_0_sample_2 | 25.8 |
-| loop typical_band_0_sample_3 | 25.8 |
-| loop typical_band_0_sample_4 | 26.5 |
-| loop typical_band_0_sample_5 | 26.7 |
-| loop typical_band_31_sample_1 | 26.2 |
-| loop typical_band_31_sample_2 | 24.7 |
-| loop typical_band_31_sample_3 | 25.3 |
-| loop typical_band_31_sample_4 | 25.8 |
-| loop typical_band_31_sample_5 | 26.2 |
-| pdown fast_cold_temp_85 | 6.5 |
-| power typical | 17.4 |
-| rewake fast_cold_band_0 | 24.8 |
-| rewake slow_hot_band_0 | 22.1 |
+| loop typical_band_0_sample_1 | 25.0 |
+| loop typical_band_0_sample_2 | 25.2 |
+| loop typical_band_0_sample_3 | 24.3 |
+| loop typical_band_0_sample_4 | 24.6 |
+| loop typical_band_0_sample_5 | 23.8 |
+| loop typical_band_31_sample_1 | 23.7 |
+| loop typical_band_31_sample_2 | 23.5 |
+| loop typical_band_31_sample_3 | 23.2 |
+| loop typical_band_31_sample_4 | 28.5 |
+| loop typical_band_31_sample_5 | 28.4 |
+| pdown fast_cold_temp_85 | 8.5 |
+| power typical | 20.2 |
+| rewake fast_cold_band_0 | 22.1 |
+| rewake slow_hot_band_0 | 20.5 |
 
-The whole CI run took 86 minutes of wall time, where the plan allows 60 and aims at 30, and a
-long run took 17 to 27 minutes where the plan aims at 10 CPU-minutes. The long runs took 1 to 3
-minutes more than in the previous CI run (77 minutes), which simulated the LO buffer from its
-schematic, and the OpenROAD flow of the logic took 3.7 minutes of one core. Every long run simulates the
+The whole CI run took 101 minutes of wall time, where the plan allows 60 and aims at 30, and a
+long run took 20 to 28 minutes where the plan aims at 10 CPU-minutes. The model bench added four
+runs of 20 to 24 minutes each, two ngspice processes at a time (the 250 ns transistor wake and,
+beside it, the block decks), against 86 minutes for the previous CI run. The model bench is now
+listed first in `signoff/agrilo.toml`, so that its runs start with the loop runs. In the run
+above it came after them and its runs were the last to end, with the rewake runs. Outside CI, the
+long-sequence runs of the model ran in parallel with the end of this run. Every long run simulates the
 whole macro, about 680 PSP transistors, of which 400 are in the four-phase converter, and the evaluation of
 the transistor model is about 80 percent of its CPU time. The benches that run the whole macro
 integrate with the trapezoidal rule at reltol 1e-3 with an 8 ps step limit and ngspice's default

@@ -96,7 +96,7 @@ A heavier next stage on the LO nodes lowers both ends of the band. It must be ch
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit b0f01f5 unless its run column names another. That run was `signoff run` of `signoff/agrilo.toml` and `signoff/vco_core.toml` at the four corners. The VCO core and the LO buffer are simulated as extracted from their layouts in every bench that contains them, and every other cell from its schematic. Figures of the whole macro therefore come from schematic cells with the extracted core and buffer.
+Every figure comes from the CI run of commit b0f01f5 unless its run column names another. The CI run of commit c43f9dd (2026-12-22) gave every one of those 166 figures again exactly, and added the model bench and the logic bench around the model. That run was `signoff run` of `signoff/agrilo.toml` and `signoff/vco_core.toml` at the four corners. The VCO core and the LO buffer are simulated as extracted from their layouts in every bench that contains them, and every other cell from its schematic. Figures of the whole macro therefore come from schematic cells with the extracted core and buffer.
 
 - Min and max are taken over the four corners and, for the loop benches, both band ends (band 0 and band 31). The place that sets each is given in parentheses.
 - Typ is the typical corner, as band 0 / band 31 for the loop benches and as `vlo` 0.33 V / 0.41 V for the coverage bench.
@@ -180,19 +180,19 @@ The rewake bench runs at slow_hot and fast_cold only, where the converter is wea
 
 ![vlo during a wake at each corner](plots/wake_vlo.png)
 
-*`vlo` during a wake at each corner.*
+*`vlo` during a wake at each corner, band 31, from the 250 ns transistor wakes of the model bench in the CI run of commit c43f9dd (schematic cells with the extracted core and buffer), drawn by `measure/plot_model.py`.*
 
 ![LO during a wake at each corner](plots/wake_lo.png)
 
-*The LO frequency during a wake at each corner.*
+*The LO frequency, averaged over 16 cycles, during the same four wakes. Averages that still hold cycles from before the kick are left out.*
 
 ![Model wake at typical](plots/model_wake_typical.png)
 
-*`vlo` and the DCM code during a wake at typical, the real-number model of the loop against the transistors.*
+*`vlo` and the DCM code during a wake at typical, band 31, the real-number model of the loop against the transistors, both from the model bench in the CI run of commit c43f9dd. The code pins read 0 while `en` is low, and they pass through 0 for a moment when several bits change at once.*
 
 ![Distribution of wake times](plots/model_wake_distribution.png)
 
-*Wake-up times of the model over random bursts at each corner.*
+*Wake-up times of the model over 1000 random bursts at each corner, from `model/sequence_bench.sv` with the parameters that the model bench wrote in the CI run of commit c43f9dd (see Model and long sequences). The model wakes 21 to 56 percent sooner than the transistors, so these times are short.*
 
 ### Power
 
@@ -215,6 +215,8 @@ The specification states active power at typical and power-down current at the f
 | I to Q spacing error against one LO period, both edges | 2.98 (fast_cold) | 3.58 | 5.92 (slow_cold) | ps | at most 15 (project row) | CI b0f01f5, divider | schematic |
 | peaking of the core bias loop from `vref_lo` to its sense node | 0 | 0 | 0 | dB | at most 1 (project row) | CI b0f01f5, core_bias | extracted core |
 | unknown counter outputs over 608 checks of the reset test | | 0 | | | 0 | CI b0f01f5, logic (Icarus, no corner) | RTL |
+| failures of the logic bench around the model, over 3288 checks (wakes, hand-over, second wake, reset during a wake, band and rail steps, both code limits with `alarm`) | | 0 | | | 0 | CI c43f9dd, logic (Icarus, model parameters at typical) | RTL in the model |
+| output resistance of the whole converter at a 2.2 GHz LO | 6.66 (fast_cold) | 6.70 | 10.54 (slow_cold) | ohm | at most 18 (project row, budget) | CI c43f9dd, model | schematic |
 | routing violations of the counter | | 0 | | | 0 | CI b0f01f5, flow | OpenROAD, sg13g2_stdcell |
 | setup slack at the slow Liberty corner (1.08 V, 125 C) | 0.0895 | | | ns | at least 0 | CI b0f01f5, flow | OpenROAD, sg13g2_stdcell |
 | hold slack at the fast Liberty corner (1.32 V, -40 C) | 0.1885 | | | ns | at least 0 | CI b0f01f5, flow | OpenROAD, sg13g2_stdcell |
@@ -228,16 +230,15 @@ The flow times the counter at a 5.83 ns clock, which is LO/16 at the highest LO 
 | sideband at f_sw, stretch row | -48.4 dBc at slow_cold, band 31, and 5 of 8 runs above -55 dBc (both slow corners at both band ends, and fast_cold at band 31). It is missed under mismatch at slow_cold and fast_cold too (see Spurs) | at most -55 (stretch) | CI b0f01f5, loop | schematic cells, extracted core and buffer | missed |
 | code changes at every band code, fast_cold, window narrowed by 3 sigma of comparator offset (0.3492 to 0.3908 V) | 2 changes in the settled record at bands 8, 9 and 10, where the code toggles between 5 and 6. None at the other 29 bands, and `vlo` stays within 0.3369 to 0.3925 V | at most 0 | `make band-sweep`, commit 345456d | schematic cells and LO buffer, extracted core | not met. The half-LSB step there (at least 42 mV) is wider than the narrowed window, and a finer step at the low codes is not designed |
 | one-LSB band step while running, band 15 to 16 at typical | `vlo` out of the window for 30.8 ns, down to 0.325 V | `vlo` inside 0.33 to 0.41 V | `make band-steps` | schematic cells and LO buffer, extracted core | not met (see Band changes) |
-| wake-up of the model against the transistors | none | within 15 percent | CI b0f01f5 | model | not measured, because the run had no model bench |
-| self-checking logic bench around the model | none | no failures | CI b0f01f5, logic | RTL | not measured, because only the reset test ran |
-| `alarm` asserted at a code limit | none | | | | never exercised. No run drives the loop to a code limit |
+| wake-up of the model against the transistors, band 31 | model 21.3 to 56.1 percent short: 31.9 against 40.5 ns (typical), 105.2 against 157.2 ns (slow_cold), 75.4 against 125.5 ns (slow_hot), 19.4 against 44.2 ns (fast_cold) | within 15 percent | CI c43f9dd, model | model; schematic cells with the extracted core and buffer | not met (see Model and long sequences) |
+| `alarm` asserted at a code limit in the transistors | none | | | | never exercised in a transistor run. The logic bench drives the model's loop to both code limits (see Divider, core bias and counter) |
 | comparator decision 1 mV over the trip, rising input | no event at any corner, because the kickback shifts the trip by about 3 mV at the first edge. The falling decision takes 1.82 ns at slow_cold | under 2 ns at slow_cold (budget) | comparator bench, control notes and `make crossings` | schematic | not measured for a rising input |
 | comparator offset, sigma over five mismatch samples at typical | 1.41 mV | under 1.3 mV (budget) | comparator bench, control notes | schematic | missed |
 | converter dead time at ff, 1.0 V, 85 C with bcs passives | 29.3 to 32.2 ps. The converter still regulates there (7.8 ohm at code 31) | 40 to 80 ps (budget) | `make crossings` | schematic | missed |
 | `vlo` under mismatch at slow_hot | none | 0.33 to 0.41 V | | | not run |
 | counter timing at the 1.0 V rail | the slow Liberty corner is characterised at 1.08 V | no negative slack | CI b0f01f5, flow | OpenROAD, sg13g2_stdcell | not shown. The 5 percent derate is not shown to cover the difference |
 
-The pending list of the project also holds two planted faults, which wait for the model and for the self-checking logic bench, and the CI run time. The CI run of commit b0f01f5 took 86 minutes on eight cores, where the Agrilo architecture note allows 60. These items concern the verification and not the macro.
+The pending list of the project also holds the planted converter fault of the model, which is kept out of CI for its run time, the release run, and the CI run time. The CI run of commit b0f01f5 took 86 minutes on eight cores, where the Agrilo architecture note allows 60. These items concern the verification and not the macro.
 
 ## Application notes
 
@@ -291,4 +292,27 @@ We ask for a source impedance of about 50 ohm at each reference pin, or at most 
 
 ## Model and long sequences
 
-The figures of this section are written from the model bench and the long-sequence runs.
+The real-number SystemVerilog model (`model/`) describes the loop by the currents of its blocks into `vlo`, with the real counter logic. Its parameters come from block decks that the model bench runs at each corner: the VCO's frequency and current against `vlo` at both band ends, its fast pushing, each converter module's output resistance and the output capacitance, the ripple, the comparators' trip points and input filter, and the start-up block's precharge current, detector levels and kick delay. The model settles at the transistors' LO within 1 MHz at every corner, but it wakes too soon, as the table shows. Its wake-up figures are therefore a lower bound, and the transistor figures under Wake-up are the ones to design to.
+
+| corner | model wake-up, band 31 (ns) | transistor wake-up, band 31 (ns) | error | settled LO, model / transistors (GHz) |
+|---|---|---|---|---|
+| typical | 31.9 | 40.5 | 21.3 % | 2.2060 / 2.2068 |
+| slow_cold | 105.2 | 157.2 | 33.1 % | 2.1470 / 2.1477 |
+| slow_hot | 75.4 | 125.5 | 39.9 % | 2.1381 / 2.1391 |
+| fast_cold | 19.4 | 44.2 | 56.1 % | 2.2847 / 2.2850 |
+
+The figures come from the model bench in the CI run of commit c43f9dd (model, and schematic cells with the extracted core and buffer for the transistor wake). The specification asks for agreement within 15 percent, which is not met. The transistors dip deeper after the kick at typical and fast_cold, which steps the code two LSB higher and keeps `vlo` near the top of the window for about 20 ns, and at the slow corners their LO runs 25 to 150 MHz above its settled value for about 100 ns after the kick, which the model does not reproduce.
+
+### Long sequences
+
+1000 bursts at each corner, with seed 2024, ran through the model with the model bench's parameters from the CI run of commit c43f9dd (`model/sequence_bench.sv` and `measure/sequences.py`, the second half of `make model-sequences`, run by hand on 2026-12-22). `en` is low for 30 to 300 ns between bursts, the band jumps to a random code in a quarter of those gaps, bursts last 400 to 1500 ns, and in two thirds of them the rail steps between 1.0 and 1.2 V or the band steps by one LSB 300 ns or more after `en`. Wake-up is read up to the first step.
+
+| corner | wake-up, least / median / most (ns) | bursts that never settled | `vlo` after the wake, before a step (V) | `vlo` after a rail or band step (V) | settled codes |
+|---|---|---|---|---|---|
+| typical | 17.0 / 26.8 / 40.3 | 0 | 0.3301 to 0.4030 | 0.2807 to 0.4802 | 5 to 12 |
+| slow_cold | 71.5 / 88.2 / 114.0 | 0 | 0.3473 to 0.4007 | 0.2964 to 0.4603 | 8 to 21 |
+| slow_hot | 40.0 / 53.8 / 77.8 | 0 | 0.3302 to 0.4097 | 0.2961 to 0.4676 | 9 to 22 |
+| fast_cold | 16.4 / 26.9 / 56.0 | 0 | 0.3311 to 0.4099 | 0.2803 to 0.4860 | 5 to 12 |
+
+- Every burst settled, and no wake came near 200 ns in the model.
+- An instantaneous rail step of 0.2 V while the LO runs moves `vlo` out of the window in the model, down to 0.28 V for a step down and up to 0.49 V for a step up, until the counter has stepped the code, because the converter's output follows half the rail. One-LSB band steps kept `vlo` within 0.336 to 0.402 V in the model, while the transistor run at band 15 to 16 left the window (see Band changes). The drains then peak near 3.2 times 0.49 V, about 1.56 V, over the 1.32 V limit of the sg13_lv devices. No transistor run covers a rail step, and we recommend keeping rail steps slow against the comparator clock or making them while `en` is low.

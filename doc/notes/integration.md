@@ -1,6 +1,6 @@
 # Macro integration notes
 
-These are the failures met while putting the blocks together into the macro and its loop bench, with cause and fix. Figures come from the schematic, in loop bench runs at the corner named.
+These are the failures met while putting the blocks together into the macro and its loop bench, with cause and fix. Figures come from loop bench runs at the corner named, on the netlists of their time, with the core extracted once it was drawn.
 
 ## Logic co-simulation
 
@@ -108,7 +108,7 @@ Each is a make target, and each ran on the final design (schematic cells, extrac
 ## DCM loop
 
 - **Acquisition overshoot.** With decisions taken one clock late and a whole LSB step at every clock, the counter overshot by two LSB after a wake at typical, band 0, and `vlo` peaked at 0.45 V (drains 1.27 V). The counter now takes the comparator decision on the falling clock edge, half a period after the decision.
-- **Slow return after overshoot.** With a step at most every second clock in tracking, the return from the overshoot took about 50 ns. With half-LSB steps the plant settles within one comparator period (about 2 to 4 ns of R_out C_out with the VCO load in parallel, and 1.6 ns of input filter), so tracking now steps at every clock.
+- **Slow return after overshoot.** With a step at most every second clock in tracking, the return from the overshoot took about 50 ns. With half-LSB steps the plant settles within one comparator period (about 2 to 4 ns of R_out C_out with the VCO load in parallel, and 1.6 ns of input filter), so tracking stepped at every clock. It later went back to at most one step every second clock (attempt 2 below).
 - **Supply creep.** At typical, band 0, `vlo` crept from 0.376 to 0.394 V at a fixed code over 225 ns, and the code changed once in the settled record. The VCO gate bias (1.5 uA into 10 pF) recovered from its start-up disturbance over hundreds of ns. The bias is now a stiffer mirror switched by `en` (see the VCO notes), and the code no longer moves in the record at typical.
 - **Acquisition cut short.** At slow_cold, band 31, the first comparator decision after the LO started found `vlo` near the precharge level and not below the window, which ended the whole-LSB acquisition at once. The counter then climbed half an LSB per clock and the wake took 224 ns. Whole-LSB steps now apply whenever a decision is below while the precharge is still armed, which is the wake phase that the logic already tracks.
 
@@ -119,17 +119,17 @@ Each is a make target, and each ran on the final design (schematic cells, extrac
 - **Attempt 2, a step at most every second clock.** After each tracking step the counter lets one clock pass without a step. With the 1.5 times converter and C1 at 20 um, fast_cold, band 0 then changed its code only between 4 and 5 (3 changes in the record, `vlo` 0.336 to 0.398 V): what remained was the quantization alone. The other seven runs kept their wake times (54 to 169 ns) and settled with no change. The rule is in `dcm_ctrl`.
 - **Attempt 3, the band recentred.** With C1 at 23.4 um (see the VCO notes), the LO at fast_cold, band 0 runs 5.5 percent lower (2.738 GHz), and so does f_sw, which raises the converter's output resistance at each code. Code 5 then lands at 0.373 to 0.380 V, inside the window, and the run settles with no change and a wake of 98 ns (scratch copy with the final design). The same with the 1.25 times converter settled at code 5 but at 0.345 to 0.352 V, at the bottom of the window, so the 1.5 times converter stays.
 - **Overshoot during the wake at band 0.** At typical, band 0, `vlo` rises to about 0.455 V for about 40 ns after the first kick, while the code steps down from the start code (3 LSB) to 5 half-LSB units at most every second clock (loop bench, final design, `doc/plots/loop_vlo.png`). The drains peak at 1.284 V, under the 1.32 V row, and the wake ends at 86 ns. No row bounds `vlo` during the wake, and we have left the start code as it is.
-- The step near the bottom of the code range is still close to the window at the 1.2 V rail. Whether some code lands inside the window at every band of fast_cold is what the band sweep outside CI is for (design review, case R2); it has not been run (see `signoff/pending`).
+- The step near the bottom of the code range is still close to the window at the 1.2 V rail. Whether some code lands inside the window at every band of fast_cold is what the band sweep outside CI is for (design review, case R2); it has since run (see the band sweep below).
 
 ## Power-down
 
 - **First LO divider stage.** With `en` low the first LO buffer parked its output high, and a TSPC stage whose clock rests high drew 39 uA at fast_cold and 85 C (a long-held clock-high state leaves an internal node at mid level). With the clock resting low the same stage draws 0.05 uA. The buffer now holds its first stages high through a footer and pull-ups, so its output rests low.
-- **Start-up detector.** The detector output was pulled up while disabled, so that `below` idled low. That current ran back through the reference-side input device into the tail, through the `vlo`-side device (its gate is near 0 V in power-down) and the load diode to ground, 67 uA at fast_cold and 85 C. `below` is now a NOR of the detector output and the inverted enable, and nothing pulls the detector. The macro draws 3.6 uA in power-down at that corner (pdown bench, schematic).
+- **Start-up detector.** The detector output was pulled up while disabled, so that `below` idled low. That current ran back through the reference-side input device into the tail, through the `vlo`-side device (its gate is near 0 V in power-down) and the load diode to ground, 67 uA at fast_cold and 85 C. `below` is now a NOR of the detector output and the inverted enable, and nothing pulls the detector. The macro then drew 3.6 uA in power-down at that corner (pdown bench, schematic core). The CI run of commit b0f01f5 gives 6.55 uA with the extracted core and the present LO buffer.
 - A stacked second precharge switch was tried first, because the 240 um precharge PMOS looked like the leak. It changed nothing (the PMOS leaks 0.7 uA there), and it was removed.
 
 ## Spur at 2 f_sw
 
-The sideband at f0 plus or minus 2 f_sw comes mostly from amplitude modulation, because the Class-D swing follows `vlo`. The phase-only sideband is 7 to 17 dB lower in every run.
+The sideband at f0 plus or minus 2 f_sw comes mostly from amplitude modulation, because the Class-D swing follows `vlo`. In the runs of that time the phase-only sideband read 7 to 17 dB lower. In the CI run of commit b0f01f5 the phase-only reading lies above the combined sideband in six of eight runs, which a phase sideband alone cannot do, so that reading is not trusted. Its lower sideband at half the LO frequency lies on the edge of the band that the reader keeps around the carrier.
 
 | attempt | change | result (loop bench, schematic) |
 |---|---|---|

@@ -4,7 +4,7 @@ The real-number model in `model/` describes the loop by its currents into `vlo`.
 
 C_out dvlo/dt = I_converter + I_precharge - I_VCO
 
-with a 10 ps step (20 ps in the long sequences). The counter is the real `rtl/dcm_ctrl.sv`, clocked by the model's LO/16. Every parameter comes from block decks that the model bench runs at the same corner, and `model/parameters.sv` refuses a file that misses one.
+with a 10 ps step (50 ps in the long sequences, where 20 bursts gave the same wake times within 0.2 ns as with 20 ps). The counter is the real `rtl/dcm_ctrl.sv`, clocked by the model's LO/16. Every parameter comes from block decks that the model bench runs at the same corner, and `model/parameters.sv` refuses a file that misses one.
 
 | module | equations | parameters, from |
 |---|---|---|
@@ -20,7 +20,7 @@ The model bench (`benches/model.py`, bench `model`) lists every leaf cell in `ce
 
 ## Agreement
 
-The model settles at the same LO as the transistors, within 1.2 MHz at every corner, but its wake is too short everywhere, so `model_agreement` is not met and stands in `signoff/pending`. These are scratch runs of the model against 250 ns transistor wakes of `benches/model/wake.sp` at band 31 (extracted core and LO buffer, schematic cells, run on 2026-12-21 and 22 from the working tree of this revision).
+The model settles at the same LO as the transistors, within 1.2 MHz at every corner, but its wake is too short everywhere, so `model_agreement` is not met and stands in `signoff/pending`. In the final CI run (commit c43f9dd) the model bench gave 31.9 against 40.5 ns at typical, 105.2 against 157.2 ns at slow_cold, 75.4 against 125.5 ns at slow_hot and 19.4 against 44.2 ns at fast_cold (21.3, 33.1, 39.9 and 56.1 percent), and `rout_full_ohm` 6.70, 10.54, 10.26 and 6.66 ohm. Each model bench run took 20 to 24 minutes there. The attempts below are scratch runs of the model against 250 ns transistor wakes of `benches/model/wake.sp` at band 31 (extracted core and LO buffer, schematic cells, run on 2026-12-21 and 22 from the working tree of this revision).
 
 | attempt | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -33,8 +33,11 @@ What the model misses, read from the transistor wakes cycle by cycle:
 
 - **Typical and fast_cold.** After the kick the transistors' `vlo` falls to about 0.26 V and the first two decisions are `below`, so the code climbs to 10 while the precharge is still armed, and `vlo` then rides at 0.40 to 0.41 V until the code steps back, with the ripple above 0.41 V until about 45 ns. The model's dip is shallower, it steps only to 8, and it never leaves the window from above.
 - **Slow corners.** The transistors' LO runs 25 to 70 MHz above its static curve for about 100 ns after the kick, while `vlo` climbs with the code, and it decays only with `vlo` and the code already settled. The wake then ends on the 5 MHz criterion at 125 to 157 ns. The model's fast pushing, taken from a `vlo` step on a running tank, gives about a quarter of that excess, so its wake ends on the same criterion 50 ns sooner.
+- **Why the slow corners' LO runs high.** A scratch VCO deck (core, LO buffer, tank and kick at 20 ns, as `vco_settle.sp`, but with `vlo` ramped from 0 to 0.37 V over 5 to 9 ns after `en`, as the precharge does) gave an LO 148 MHz above its settled value at 25 ns at slow_cold, decaying with a time constant of about 30 ns (58 MHz at 50 ns, 12 MHz at 100 ns, 4.8 MHz at 130 ns), and only 6 MHz at typical, gone within 10 ns. The gate bias starts about 30 mV off in that run. With `vlo` held at 0.33 V from the operating point, as in `vco_settle.sp`, the LO settled within 20 ns of the kick. A scratch copy of the model with this excess added as one decaying term (148 MHz and 30 ns at slow_cold, read from that deck; 60 MHz and 30 ns at slow_hot, not measured) gave wakes of 139.1 ns at slow_cold and 107.8 ns at slow_hot, 11.5 and 14 percent short, and left typical and fast_cold unchanged. The committed model and bench do not have the term yet.
 - **Start-up detector.** The precharge detector's levels depend on what loads `vlo` and `vref_lo` in the first nanoseconds after `en`. With 150 pF alone on `vlo` it let go at 0.3975 V at typical, with the idle converter at 0.351 V, and in the macro at 0.337 V.
 
 ## Long sequences
 
 `make model-sequences` runs the model bench at every corner and then `model/sequence_bench.sv` with each corner's parameters: 1000 bursts with seed 2024, `en` low for 30 to 300 ns between them with a band jump in a quarter of the gaps, bursts of 400 to 1500 ns, and in two thirds of them a rail step between 1.0 and 1.2 V or a band step of one LSB after 300 ns. A record at every comparator clock edge carries the 16-cycle LO average, the lowest and highest `vlo` with the model's ripple, the code and the status outputs, and `measure/sequences.py` reads the wake of each burst up to its first step, as the transistor benches do.
+
+With the parameters of the final CI run and seed 2024 (run by hand on 2026-12-22), every one of the 1000 bursts settled at every corner. The wake took 17.0 to 40.3 ns at typical (median 26.8), 71.5 to 114.0 ns at slow_cold (88.2), 40.0 to 77.8 ns at slow_hot (53.8) and 16.4 to 56.0 ns at fast_cold (26.9). After the wake and before any step, `vlo` stayed within 0.330 to 0.410 V with the ripple. A rail step of 0.2 V moved it down to 0.28 V or up to 0.49 V until the counter caught up, and one-LSB band steps kept it within 0.336 to 0.402 V. The model's wakes are 21 to 56 percent short of the transistors', so these times are optimistic.
