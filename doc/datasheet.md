@@ -118,7 +118,7 @@ The band covers 2.36 to 2.52 GHz at every corner, with 72 MHz of margin at the b
 
 ![LO frequency against band code](plots/band_frequency.png)
 
-*LO frequency against band code at the four corners, with `vlo` at 0.37 V and the VCO simulated with the extracted core.*
+*LO frequency against band code at the four corners, with `vlo` at 0.37 V from a source, from `make datasheet-curves` (block bench `band_frequency`, 128 runs) on 2026-12-22 on the circuits of this revision, with the extracted core and LO buffer. One code step is 10.5 to 20.9 MHz, and the band 2.36 to 2.52 GHz is reached with codes 9 to 18 at typical, 5 to 14 at both slow corners and 13 to 24 at fast_cold.*
 
 ### LO supply regulation
 
@@ -206,7 +206,7 @@ The specification states active power at typical and power-down current at the f
 
 ![Active power against band code](plots/power_band.png)
 
-*Active power from the rail against band code at typical.*
+*Active power from the rail against band code at typical, from the power bench at codes 0, 8, 16, 24 and 31 in `make datasheet-curves` on 2026-12-22 (schematic cells with the extracted core and buffer): 9.22, 9.82, 9.88, 10.43 and 10.95 mW. The specification's 10 mW applies at 2.44 GHz, which is code 13, and power rises with the VCO current as the frequency falls.*
 
 ### Divider, core bias and counter
 
