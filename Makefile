@@ -95,11 +95,10 @@ pdown-presets: all
 
 # The model bench at every corner, then 1000 random bursts through the model with its parameters
 CORNERS := typical slow_cold slow_hot fast_cold
-MODEL := model/parameters.sv model/vco.sv model/converter.sv model/window.sv model/startup.sv model/agrilo_model.sv
 model-sequences: all build/python.stamp
 	$(SIM) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 --out build/runs/model
 	@mkdir -p build/runs/sequences
-	iverilog -g2012 -o build/runs/sequences/sequence_bench.vvp $(MODEL) model/sequence_bench.sv rtl/dcm_ctrl.sv
+	iverilog -g2012 -o build/runs/sequences/sequence_bench.vvp -c model/sources.f model/sequence_bench.sv
 	for corner in $(CORNERS); do \
 	  mkdir -p build/runs/sequences/$$corner; \
 	  parameters=build/runs/model/spec/model/$$corner/model_parameters.txt; \

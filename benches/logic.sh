@@ -6,6 +6,5 @@ iverilog -g2012 -Wall -o "$SIGNOFF_DIR/logic_reset.vvp" benches/logic_reset.sv r
 vvp -n "$SIGNOFF_DIR/logic_reset.vvp"
 
 # LOOP BENCH
-iverilog -g2012 -Wall -o "$SIGNOFF_DIR/logic_bench.vvp" model/parameters.sv model/vco.sv model/converter.sv \
-    model/window.sv model/startup.sv model/agrilo_model.sv rtl/dcm_ctrl.sv benches/logic_bench.sv
+iverilog -g2012 -Wall -o "$SIGNOFF_DIR/logic_bench.vvp" -c model/sources.f benches/logic_bench.sv
 vvp -n "$SIGNOFF_DIR/logic_bench.vvp" +params=tests/cases/model_typical.txt

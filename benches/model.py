@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.model_params import block_params, run_deck, start_deck
+from measure.model_params import Running, block_params, run_deck
 from measure.pushing import pushing_dynamics
 from measure.rawfile import read_raw, signal
 from measure.wakeup import wake_time
@@ -18,8 +17,6 @@ BAND = 31
 T_ENABLE = 5e-9
 T_END = 250e-9
 WINDOW = (0.33, 0.41)
-MODEL_SOURCES = ["model/parameters.sv", "model/vco.sv", "model/converter.sv", "model/window.sv",
-                 "model/startup.sv", "model/agrilo_model.sv", "model/wake_bench.sv", "rtl/dcm_ctrl.sv"]
 
 
 def write_parameters(values, path, corner, vdd):
@@ -32,8 +29,8 @@ def write_parameters(values, path, corner, vdd):
 
 def model_wake(folder, parameters, vdd):
     vvp = folder / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / source) for source in MODEL_SOURCES],
-                   check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-c", "model/sources.f", "model/wake_bench.sv"],
+                   cwd=ROOT, check=True)
     trace = folder / "model_trace.txt"
     subprocess.run(["vvp", "-n", str(vvp), f"+params={parameters}", f"+trace={trace}", f"+vdd={vdd}",
                     f"+band={BAND}", f"+stop_ns={T_END * 1e9:.0f}"], check=True, stdout=subprocess.DEVNULL)
@@ -78,7 +75,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # The transistor wake is the long run, so it starts first and the block decks run beside it
-    wake_run = start_deck(ROOT / "benches/model/wake.sp", header, netlist, ROOT, folder / "wake")
+    wake_run = Running(ROOT / "benches/model/wake.sp", header, netlist, ROOT, folder / "wake")
     try:
         values = block_parameters(header, netlist, folder / "blocks")
     except Exception:

@@ -2,7 +2,6 @@ import math
 import os
 import re
 import shutil
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -97,66 +96,48 @@ def parse_log(text, names, source="log"):
     return {name: values[name] for name in names}
 
 
+class Running:
+    """One deck at a corner, running in its own folder."""
+
+    def __init__(self, deck, header, netlist, root, workdir, name=None):
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        name = name or Path(deck).stem
+        path = workdir / f"{name}.sp"
+        path.write_text(prepare(workdir, assemble(deck, Path(header).resolve(), Path(netlist).resolve(),
+                                                  Path(root).resolve())))
+        self.log = workdir / f"{name}.log"
+        self.handle = open(self.log, "w")
+        # Line buffering keeps a message on stderr from landing inside a printed number.
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=workdir,
+                                        stdout=self.handle, stderr=subprocess.STDOUT)
+
+    def wait_done(self):
+        """The log's text, once ngspice has ended without an error; its CPU time is appended."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = code = os.waitstatus_to_exitcode(status)
+        self.handle.write(f"\nCPU time of ngspice: {usage.ru_utime + usage.ru_stime:.1f} s\n")
+        self.handle.close()
+        text = self.log.read_text(errors="replace")
+        if code != 0:
+            raise BlockError(f"{self.log}: ngspice exited with code {code}")
+        parse_log(text, [], str(self.log))
+        return text
+
+
 def run_deck(deck, header, netlist, root, workdir, name, names=None):
     """Run one deck at a corner in workdir and return its values.
 
     Without names, every `name = number` line of the log counts, so a deck whose results are
     in its raw file returns what it printed, possibly nothing.
     """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / f"{name}.sp"
-    log = workdir / f"{name}.log"
-    path.write_text(prepare(workdir, assemble(deck, Path(header).resolve(), Path(netlist).resolve(),
-                                              Path(root).resolve())))
-
-    # Line buffering keeps a message on stderr from landing inside a printed number.
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=workdir,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    with open(log, "a") as handle:
-        handle.write(f"\nCPU time of ngspice: {seconds:.1f} s\n")
-    if done.returncode != 0:
-        raise BlockError(f"{log}: ngspice exited with code {done.returncode}")
+    run = Running(deck, header, netlist, root, workdir, name)
+    text = run.wait_done()
     if names is None:
         names = [match[1] for match in map(VALUE.match, text.splitlines())
                  if match and re.fullmatch(r"[-+0-9.eE]+|[-+]?(nan|inf)", match[2], re.IGNORECASE)]
         names = list(dict.fromkeys(names))
-    return parse_log(text, names, str(log))
-
-
-class Running:
-    """A deck running in the background, for a long run beside the block decks."""
-
-    def __init__(self, deck, header, netlist, root, workdir):
-        self.workdir = Path(workdir)
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        name = Path(deck).stem
-        path = self.workdir / f"{name}.sp"
-        path.write_text(prepare(self.workdir, assemble(deck, Path(header).resolve(), Path(netlist).resolve(),
-                                                       Path(root).resolve())))
-        self.log = self.workdir / f"{name}.log"
-        self.handle = open(self.log, "w")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.workdir,
-                                        stdout=self.handle, stderr=subprocess.STDOUT)
-
-    def wait_done(self):
-        code = self.process.wait()
-        self.handle.close()
-        if code != 0:
-            raise BlockError(f"{self.log}: ngspice exited with code {code}")
-        problems = [line.strip() for line in self.log.read_text(errors="replace").splitlines()
-                    if ERROR.search(line)]
-        if problems:
-            raise BlockError(f"{self.log}: " + "; ".join(problems[:3]))
-
-
-def start_deck(deck, header, netlist, root, workdir):
-    return Running(deck, header, netlist, root, workdir)
+    return parse_log(text, names, str(run.log))
 
 
 def block_params(header, netlist, root, workdir):

@@ -7,7 +7,7 @@ import numpy as np
 WINDOW = (0.33, 0.41)
 TOLERANCE_HZ = 5e6
 SETTLE_SPAN = 25e-9
-STEP_GUARD = 5e-9     # a record is stamped at its last LO edge but holds samples up to its clock edge
+STEP_GUARD = 0.1e-9   # a record holds samples up to one model step (50 ps) after its stamp
 
 
 class SequenceError(ValueError):

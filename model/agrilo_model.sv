@@ -83,12 +83,7 @@ module agrilo_model
     );
 
     // DIVIDER
-    // Every divider stage rests in precharge while en is low, so the first LO edges pass
-    // straight through: in the loop bench I follows the kick by one to two LO cycles and LO/16
-    // by one to three, at every corner. The converter switches from the first edge of I.
-    localparam real FIRST_I = 1.5;
-    localparam real FIRST_CMP = 2.0;
-
+    // The converter switches from the first edge of I.
     assign clocked = running && en && cycles >= FIRST_I;
     assign clk_cmp = running && en && cycles >= FIRST_CMP
                      && ($floor((cycles - FIRST_CMP) / 8.0) - 2.0 * $floor((cycles - FIRST_CMP) / 16.0)) < 0.5;

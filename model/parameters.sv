@@ -35,6 +35,12 @@ package model_parameters;
     localparam real REF_HI = 0.395;
     localparam real F_CONVERTER = 2.44e9;
 
+    // Every divider stage rests in precharge while en is low, so the first LO edges pass
+    // straight through: in the loop bench I follows the kick by one to two LO cycles and LO/16
+    // by one to three, at every corner. LO/16 then toggles every 8 cycles.
+    localparam real FIRST_I = 1.5;      // LO cycles from the kick
+    localparam real FIRST_CMP = 2.0;
+
     function automatic string parameter_name(int index);
         case (index)
             0 : return "f_b0_v330";

@@ -33,7 +33,8 @@ module sequence_bench
     always @(clk_cmp) begin
         real crossing, average;
         if (en && frequency > 0.0) begin
-            crossing = $realtime * 1e-12 - (cycles - 8.0 * $floor(cycles / 8.0)) / frequency;
+            crossing = $realtime * 1e-12
+                       - (cycles - FIRST_CMP - 8.0 * $floor((cycles - FIRST_CMP) / 8.0)) / frequency;
             edges.push_back(crossing);
             average = 0.0;
             if (edges.size() > 2) begin

@@ -37,7 +37,7 @@ def test_a_step_ends_the_wake_span(tmp_path):
     burst = read_records(path)[0]
     wake, end = burst_wake(burst)
     assert wake is None
-    assert end == pytest.approx(355e-9)
+    assert end == pytest.approx(359.9e-9)
 
 
 def test_unsettled_bursts_are_listed(tmp_path):

@@ -36,6 +36,13 @@ What the model misses, read from the transistor wakes cycle by cycle:
 - **Why the slow corners' LO runs high.** A scratch VCO deck (core, LO buffer, tank and kick at 20 ns, as `vco_settle.sp`, but with `vlo` ramped from 0 to 0.37 V over 5 to 9 ns after `en`, as the precharge does) gave an LO 148 MHz above its settled value at 25 ns at slow_cold, decaying with a time constant of about 30 ns (58 MHz at 50 ns, 12 MHz at 100 ns, 4.8 MHz at 130 ns), and only 6 MHz at typical, gone within 10 ns. The gate bias starts about 30 mV off in that run. With `vlo` held at 0.33 V from the operating point, as in `vco_settle.sp`, the LO settled within 20 ns of the kick. A scratch copy of the model with this excess added as one decaying term (148 MHz and 30 ns at slow_cold, read from that deck; 60 MHz and 30 ns at slow_hot, not measured) gave wakes of 139.1 ns at slow_cold and 107.8 ns at slow_hot, 11.5 and 14 percent short, and left typical and fast_cold unchanged. The committed model and bench do not have the term yet.
 - **Start-up detector.** The precharge detector's levels depend on what loads `vlo` and `vref_lo` in the first nanoseconds after `en`. With 150 pF alone on `vlo` it let go at 0.3975 V at typical, with the idle converter at 0.351 V, and in the macro at 0.337 V.
 
+## Failures
+
+- **A name printed twice.** The first four-corner run of the model bench stopped at every corner in the start-up deck, because a `meas` and an `echo` both printed `v_restart`, with different digits, and the reader refuses a name printed twice. The measured vector now has a name of its own (`v_restart_at`, and `t_kick_at` for the same reason).
+- **Converter readings still settling at 1.0 V.** The bootstrapped switch gates of the converter take about 20 switching periods to settle from a cold start, and with short windows the module readings at slow_cold and slow_hot drifted by more than the deck's 2 percent check. The first segment now warms up for ten switching periods and the later ones for four and three.
+- **Idle load read too early.** The VCO deck first read the idle pair's current 3 ns after `en`, before the core's gate bias had come up, which gave about 0.04 mA against about 2 mA before the kick in the macro at typical. It now reads 11 to 13 ns after `en`.
+- **Sequence records stamped two cycles early.** The long-sequence bench stamped each record at the LO edge that it took for a multiple of 8 cycles, while LO/16 toggles 2 cycles later since the divider's first edges were added to the model. The 16-cycle averages were right, but a record could hold samples from after a step that came after its stamp, and the reader kept 5 ns clear of each step to hide it. The stamp now follows the divider's offset and the reader keeps one model step clear.
+
 ## Long sequences
 
 `make model-sequences` runs the model bench at every corner and then `model/sequence_bench.sv` with each corner's parameters: 1000 bursts with seed 2024, `en` low for 30 to 300 ns between them with a band jump in a quarter of the gaps, bursts of 400 to 1500 ns, and in two thirds of them a rail step between 1.0 and 1.2 V or a band step of one LSB after 300 ns. A record at every comparator clock edge carries the 16-cycle LO average, the lowest and highest `vlo` with the model's ripple, the code and the status outputs, and `measure/sequences.py` reads the wake of each burst up to its first step, as the transistor benches do.
