@@ -305,14 +305,14 @@ The figures come from the model bench in the CI run of commit c43f9dd (model, an
 
 ### Long sequences
 
-1000 bursts at each corner, with seed 2024, ran through the model with the model bench's parameters from the CI run of commit c43f9dd (`model/sequence_bench.sv` and `measure/sequences.py`, the second half of `make model-sequences`, run by hand on 2026-12-22). `en` is low for 30 to 300 ns between bursts, the band jumps to a random code in a quarter of those gaps, bursts last 400 to 1500 ns, and in two thirds of them the rail steps between 1.0 and 1.2 V or the band steps by one LSB 300 ns or more after `en`. Wake-up is read up to the first step.
+1000 bursts at each corner, with seed 2024, ran through the model with the model bench's parameters from the CI run of commit c43f9dd (`model/sequence_bench.sv` and `measure/sequences.py`, the second half of `make model-sequences`, run by hand on 2026-12-22 on commit 9005ff2). `en` is low for 30 to 300 ns between bursts, the band jumps to a random code in a quarter of those gaps, bursts last 400 to 1500 ns, and in two thirds of them the rail steps between 1.0 and 1.2 V or the band steps by one LSB 300 ns or more after `en`. Wake-up is read up to the first step.
 
 | corner | wake-up, least / median / most (ns) | bursts that never settled | `vlo` after the wake, before a step (V) | `vlo` after a rail or band step (V) | settled codes |
 |---|---|---|---|---|---|
-| typical | 17.0 / 26.8 / 40.3 | 0 | 0.3301 to 0.4030 | 0.2807 to 0.4802 | 5 to 12 |
-| slow_cold | 71.5 / 88.2 / 114.0 | 0 | 0.3473 to 0.4007 | 0.2964 to 0.4603 | 8 to 21 |
-| slow_hot | 40.0 / 53.8 / 77.8 | 0 | 0.3302 to 0.4097 | 0.2961 to 0.4676 | 9 to 22 |
-| fast_cold | 16.4 / 26.9 / 56.0 | 0 | 0.3311 to 0.4099 | 0.2803 to 0.4860 | 5 to 12 |
+| typical | 18.0 / 27.6 / 41.2 | 0 | 0.3301 to 0.4030 | 0.2807 to 0.4802 | 5 to 12 |
+| slow_cold | 71.5 / 88.0 / 114.0 | 0 | 0.3473 to 0.4007 | 0.2964 to 0.4603 | 8 to 21 |
+| slow_hot | 41.0 / 54.6 / 78.6 | 0 | 0.3302 to 0.4097 | 0.2961 to 0.4676 | 9 to 22 |
+| fast_cold | 17.0 / 27.4 / 57.0 | 0 | 0.3303 to 0.4099 | 0.2803 to 0.4860 | 5 to 12 |
 
 - Every burst settled, and no wake came near 200 ns in the model.
-- An instantaneous rail step of 0.2 V while the LO runs moves `vlo` out of the window in the model, down to 0.28 V for a step down and up to 0.49 V for a step up, until the counter has stepped the code, because the converter's output follows half the rail. One-LSB band steps kept `vlo` within 0.336 to 0.402 V in the model, while the transistor run at band 15 to 16 left the window (see Band changes). The drains then peak near 3.2 times 0.49 V, about 1.56 V, over the 1.32 V limit of the sg13_lv devices. No transistor run covers a rail step, and we recommend keeping rail steps slow against the comparator clock or making them while `en` is low.
+- An instantaneous rail step of 0.2 V while the LO runs moves `vlo` out of the window in the model, down to 0.28 V for a step down and up to 0.49 V for a step up, until the counter has stepped the code, because the converter's output follows half the rail. One-LSB band steps kept `vlo` within 0.336 to 0.406 V in the model, while the transistor run at band 15 to 16 left the window (see Band changes). The drains then peak near 3.2 times 0.49 V, about 1.56 V, over the 1.32 V limit of the sg13_lv devices. No transistor run covers a rail step, and we recommend keeping rail steps slow against the comparator clock or making them while `en` is low.

@@ -47,4 +47,4 @@ What the model misses, read from the transistor wakes cycle by cycle:
 
 `make model-sequences` runs the model bench at every corner and then `model/sequence_bench.sv` with each corner's parameters: 1000 bursts with seed 2024, `en` low for 30 to 300 ns between them with a band jump in a quarter of the gaps, bursts of 400 to 1500 ns, and in two thirds of them a rail step between 1.0 and 1.2 V or a band step of one LSB after 300 ns. A record at every comparator clock edge carries the 16-cycle LO average, the lowest and highest `vlo` with the model's ripple, the code and the status outputs, and `measure/sequences.py` reads the wake of each burst up to its first step, as the transistor benches do.
 
-With the parameters of the final CI run and seed 2024 (run by hand on 2026-12-22), every one of the 1000 bursts settled at every corner. The wake took 17.0 to 40.3 ns at typical (median 26.8), 71.5 to 114.0 ns at slow_cold (88.2), 40.0 to 77.8 ns at slow_hot (53.8) and 16.4 to 56.0 ns at fast_cold (26.9). After the wake and before any step, `vlo` stayed within 0.330 to 0.410 V with the ripple. A rail step of 0.2 V moved it down to 0.28 V or up to 0.49 V until the counter caught up, and one-LSB band steps kept it within 0.336 to 0.402 V. The model's wakes are 21 to 56 percent short of the transistors', so these times are optimistic.
+With the parameters of the final CI run and seed 2024 (run by hand on 2026-12-22, after the record stamps were corrected), every one of the 1000 bursts settled at every corner. The wake took 18.0 to 41.2 ns at typical (median 27.6), 71.5 to 114.0 ns at slow_cold (88.0), 41.0 to 78.6 ns at slow_hot (54.6) and 17.0 to 57.0 ns at fast_cold (27.4). After the wake and before any step, `vlo` stayed within 0.330 to 0.410 V with the ripple. A rail step of 0.2 V moved it down to 0.28 V or up to 0.49 V until the counter caught up, and one-LSB band steps kept it within 0.336 to 0.406 V. The model's wakes are 21 to 56 percent short of the transistors', so these times are optimistic.
