@@ -68,7 +68,7 @@ BANDS := $(shell seq -s, 0 31)
 
 outside: band-sweep delayed-clock mismatch-corners crossings band-steps pdown-presets model-sequences datasheet-curves
 
-# Every band code at fast_cold, with the comparator offsets at 3 sigma (4.2 mV) narrowing the window
+# Every band code at fast_cold, with the window narrowed by 4.2 mV at each reference
 band-sweep: all
 	$(SIM) loop --corner fast_cold --samples 0 --at band=$(BANDS) --at vref_lo_v=0.3492 --at vref_hi_v=0.3908 -j 8 --out build/runs/band_sweep
 

@@ -107,7 +107,7 @@ with the run.
        is 5 bits in half-LSB units and the start code is 6. The counter steps a whole LSB
        while the precharge is armed after a wake and a half LSB afterwards.
      - not met at every band. The sweep of all 32 band codes at fast_cold with the window
-       narrowed by 3 sigma of comparator offset (``make band-sweep``, integration notes, Runs
+       narrowed by 4.2 mV at each reference (``make band-sweep``, integration notes, Runs
        outside CI) settles with no code change at 29 bands, but at bands 8 to 10 the step from
        code 5 to 6 (at least 42 mV) is wider than the narrowed window, and the code toggles
        twice in the 150 ns record. Every other loop row holds there (``vlo`` 0.3369 to

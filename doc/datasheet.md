@@ -228,12 +228,13 @@ The flow times the counter at a 5.83 ns clock, which is LO/16 at the highest LO 
 | characteristic | figure | limit | run | netlist | status |
 |---|---|---|---|---|---|
 | sideband at f_sw, stretch row | -48.4 dBc at slow_cold, band 31, and 5 of 8 runs above -55 dBc (both slow corners at both band ends, and fast_cold at band 31). It is missed under mismatch at slow_cold and fast_cold too (see Spurs) | at most -55 (stretch) | CI b0f01f5, loop | schematic cells, extracted core and buffer | missed |
-| code changes at every band code, fast_cold, window narrowed by 3 sigma of comparator offset (0.3492 to 0.3908 V) | 2 changes in the settled record at bands 8, 9 and 10, where the code toggles between 5 and 6. None at the other 29 bands, and `vlo` stays within 0.3369 to 0.3925 V | at most 0 | `make band-sweep`, commit 345456d | schematic cells and LO buffer, extracted core | not met. The half-LSB step there (at least 42 mV) is wider than the narrowed window, and a finer step at the low codes is not designed |
+| code changes at every band code, fast_cold, window narrowed by 4.2 mV at each reference (0.3492 to 0.3908 V) | 2 changes in the settled record at bands 8, 9 and 10, where the code toggles between 5 and 6. None at the other 29 bands, and `vlo` stays within 0.3369 to 0.3925 V | at most 0 | `make band-sweep`, commit 345456d | schematic cells and LO buffer, extracted core | not met. The half-LSB step there (at least 42 mV) is wider than the narrowed window, and a finer step at the low codes is not designed |
 | one-LSB band step while running, band 15 to 16 at typical | `vlo` out of the window for 30.8 ns, down to 0.325 V | `vlo` inside 0.33 to 0.41 V | `make band-steps` | schematic cells and LO buffer, extracted core | not met (see Band changes) |
 | wake-up of the model against the transistors, band 31 | model 21.3 to 56.1 percent short: 31.9 against 40.5 ns (typical), 105.2 against 157.2 ns (slow_cold), 75.4 against 125.5 ns (slow_hot), 19.4 against 44.2 ns (fast_cold) | within 15 percent | CI c43f9dd, model | model; schematic cells with the extracted core and buffer | not met (see Model and long sequences) |
 | `alarm` asserted at a code limit in the transistors | none | | | | never exercised in a transistor run. The logic bench drives the model's loop to both code limits (see Divider, core bias and counter) |
 | comparator decision 1 mV over the trip, rising input | no event at any corner, because the kickback shifts the trip by about 3 mV at the first edge. The falling decision takes 1.82 ns at slow_cold | under 2 ns at slow_cold (budget) | comparator bench, control notes and `make crossings` | schematic | not measured for a rising input |
-| comparator offset, sigma over five mismatch samples at typical | 1.41 mV | under 1.3 mV (budget) | comparator bench, control notes | schematic | missed |
+| comparator offset under mismatch at typical | no sigma is given. Five samples (ten instances) do not establish it, and twenty samples spread wider, with trip points from -7.4 to +3.5 mV about `vref` against -6.1 to -1.7 mV in the first five | sigma under 1.3 mV (budget) | `signoff sim signoff/agrilo.toml comparator --corner typical --samples 20` on commit 0058f88, 2026-12-22 (the trip points are read from each run's log, and signoff counts every run as failed on the rising decision measure), control notes | schematic | missed |
+| converter switch gates and boost nodes to ground with `vlo` at 0.386 to 0.393 V, the S2 gate (also across the off MC2) and the S3 gate and its boost node (also across the off MN3 and MC3) | S2 gate 1.36 to 1.38 V at the 1.0 V rail and 1.50 to 1.52 V at 1.2 V. S3 gate and boost node 1.26 to 1.30 V at 1.0 V and 1.55 V at 1.2 V | 1.32 V, the sg13_lv figure used for the drains | scratch copy of the converter bench with the cell nodes saved, commit 0058f88, 2026-12-22, converter notes (Open items) | schematic | not checked against the kit's reliability limits |
 | converter dead time at ff, 1.0 V, 85 C with bcs passives | 29.3 to 32.2 ps. The converter still regulates there (7.8 ohm at code 31) | 40 to 80 ps (budget) | `make crossings` | schematic | missed |
 | `vlo` under mismatch at slow_hot | none | 0.33 to 0.41 V | | | not run |
 | counter timing at the 1.0 V rail | the slow Liberty corner is characterised at 1.08 V | no negative slack | CI b0f01f5, flow | OpenROAD, sg13g2_stdcell | not shown. The 5 percent derate is not shown to cover the difference |
@@ -315,4 +316,4 @@ The figures come from the model bench in the CI run of commit c43f9dd (model, an
 | fast_cold | 17.0 / 27.4 / 57.0 | 0 | 0.3303 to 0.4099 | 0.2803 to 0.4860 | 5 to 12 |
 
 - Every burst settled, and no wake came near 200 ns in the model.
-- An instantaneous rail step of 0.2 V while the LO runs moves `vlo` out of the window in the model, down to 0.28 V for a step down and up to 0.49 V for a step up, until the counter has stepped the code, because the converter's output follows half the rail. One-LSB band steps kept `vlo` within 0.336 to 0.406 V in the model, while the transistor run at band 15 to 16 left the window (see Band changes). The drains then peak near 3.2 times 0.49 V, about 1.56 V, over the 1.32 V limit of the sg13_lv devices. No transistor run covers a rail step, and we recommend keeping rail steps slow against the comparator clock or making them while `en` is low.
+- An instantaneous rail step of 0.2 V while the LO runs moves `vlo` out of the window in the model, down to 0.28 V for a step down and up to 0.49 V for a step up, until the counter has stepped the code, because the converter's output follows half the rail. One-LSB band steps kept `vlo` within 0.336 to 0.406 V in the model, while the transistor run at band 15 to 16 left the window (see Band changes). The drains then peak near 3.2 times 0.49 V, about 1.56 V, over the 1.32 V that the specification sets for the drain peak. No transistor run covers a rail step, and we recommend keeping rail steps slow against the comparator clock or making them while `en` is low.

@@ -59,6 +59,6 @@ A scratch bench with a chirped LO (2.6 to 4.6 GHz in 24 ns) and lumped loads rea
 - **Where the offset comes from.** A probe copy of the cell with a voltage source in series with single gates gave the input-referred sensitivity of each latch device at typical: 0.50 for MP3 and MP4, 0.21 for MN5 and MN6 (0.28 and 0.05 at slow_cold). With the kit's mismatch (2.2 mV um for PMOS and 3.9 mV um for NMOS) that is 2.0 mV from the PMOS latch, 1.6 mV from the NMOS latch and 1.0 mV from the input pair, 2.7 mV in all, which agrees with the 2.8 mV found under mismatch. The input pair sits at a large overdrive at typical (its gate is near 0.35 V), so the gain ahead of the latch is only about 2.
 - **Larger latch alone did not work.** A latch of 24 um by 0.28 um (PMOS) and 10 um by 0.26 um (NMOS) with a 32 um pair raised both sensitivities (0.47 and 0.28 at slow_cold) and took 2.97 ns at slow_cold. A long, weak PMOS latch (2 um by 1 um) cut its own sensitivity to 0.17 but moved the whole decision to the NMOS latch, whose sensitivity rose above 0.6. Widening only the input pair changed the gain little, because its overdrive is set by the input level.
 - **Gain ahead of the latch costs time at slow_cold.** A current-limiting tail (2 um) cut the PMOS sensitivity to 0.34 but took the probe's decision time at slow_cold from 1.56 to 2.08 ns. 40 fF and 80 fF on `x1` and `x2` gave 0.32 and 0.29, at 2.26 ns and about 3 ns.
-- **Chosen sizing.** The core is scaled by three (pair 48 um by 0.6 um, tail 24 um, latch PMOS 9 um by 0.2 um, latch NMOS 6 um by 0.5 um, resets 1.5 um, clock inverter 6 um and 3 um), with 30 fF of cap_cmim on `x1` and `x2` and 1 um NMOS in the isolating inverters. The probe predicted 1.25 mV. Under mismatch (five samples, ten instances, typical) the trip points had a sigma of 1.41 mV about their mean, so the budget of 1.3 mV is still missed. Power rose to 0.124 mW at typical.
+- **Chosen sizing.** The core is scaled by three (pair 48 um by 0.6 um, tail 24 um, latch PMOS 9 um by 0.2 um, latch NMOS 6 um by 0.5 um, resets 1.5 um, clock inverter 6 um and 3 um), with 30 fF of cap_cmim on `x1` and `x2` and 1 um NMOS in the isolating inverters. The probe predicted 1.25 mV. Under mismatch at typical, five samples (ten instances) do not establish the sigma of the trip points, and twenty samples (`--samples 20`, 2026-12-22) spread wider, from -7.4 to +3.5 mV about vref, so the budget of 1.3 mV is still missed. Power rose to 0.124 mW at typical.
 - **Bench trip reading.** The bench read the trip level at the pin at the decision instant. The pin then carries the kickback spike and, with ripple, the ripple, which is nearly synchronous with the clock (1.22 GHz against 152 MHz). With 10 mV of ripple this showed a false shift of -4.4 mV. The trip is now read at the ramp source.
 - **Kickback offset grew.** Read at the source, the trip lies 3.0 mV (rising) and 2.7 mV (falling) below vref at typical, against 1.1 mV for the previous sizing in the same bench. The larger pair injects three times the charge, and the vin side (50 ohm) and the vref side (1 kohm and 5 pF) recover differently. Because of this the first clock edge is no longer representative, and the decision measure at 1 mV above the trip found no event at typical. This is not fixed yet.

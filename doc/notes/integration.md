@@ -62,7 +62,7 @@ Each is a make target, and each ran on the final design (schematic cells, extrac
 - **Band changes (`make band-steps`, case DR10).** Both at typical. One LSB while running, from band 15 to 16 at 256 ns, the step at which every bank bit changes: the LO moved from 2.414 to 2.399 GHz, the code from 6 to 7, and `vlo` left the window for 30.8 ns, down to 0.325 V and up to 0.393 V. A jump from band 0 to 31 while `en` was low (low from 105 to 155 ns, band moved at 120 ns): the second wake settled at code 8 and 2.207 GHz, `vlo` was outside the window until 75.5 ns after the band move (40 ns after `en`), and it peaked at 0.416 V during that wake, with the drains at 1.135 V. The first run of both cases ended at the band move, because the bench's stop point was still set when the run resumed. The bench now clears it, and its reader rejects a record that ends within 90 ns of the move.
 - **Mismatch at the corners (`make mismatch-corners`).** A first run of `make mismatch-corners` at nice 19 beside the final CI run got too little of the machine, and its first eight loop runs were stopped by the bench's 60-minute limit; a second run started in the last minutes of CI. The second run finished on 2026-12-21 (24 loop runs, the nominal run and 5 samples at both band ends at slow_cold and fast_cold, on commit "Long benches at ngspice's default truncation tolerance..."; extracted core, schematic cells). Every sample meets every row that the loop bench feeds (supply window, wake, both spurs, drain peak, code changes, late kicks, works). By corner and band, over the 5 samples: slow_cold, band 0 (5 samples): vlo 0.3782 to 0.3944 V, wake at most 72.5 ns, spur 610 at most -53.7 dBc and spur 1220 at most -73.8 dBc, drains at most 1.102 V, code 18/20, 0 code changes, works 1; slow_cold, band 31 (5 samples): vlo 0.3659 to 0.3815 V, wake at most 156.2 ns, spur 610 at most -47.5 dBc and spur 1220 at most -68.6 dBc, drains at most 1.032 V, code 24, 0 code changes, works 1; fast_cold, band 0 (5 samples): vlo 0.3622 to 0.3841 V, wake at most 96.9 ns, spur 610 at most -56.0 dBc and spur 1220 at most -73.2 dBc, drains at most 1.265 V, code 5, 0 code changes, works 1; fast_cold, band 31 (5 samples): vlo 0.3570 to 0.3791 V, wake at most 44.3 ns, spur 610 at most -53.9 dBc and spur 1220 at most -70.0 dBc, drains at most 1.166 V, code 7, 0 code changes, works 1. The nominal runs gave the same figures as the final CI run. The 610 MHz stretch row (-55 dBc) is missed at slow_cold, band 31, as in CI.
 
-- **Band sweep (`make band-sweep`, case R2).** All 32 band codes at fast_cold with both references moved 4.2 mV inward (3 sigma of comparator offset), so that the window is 0.3492 to 0.3908 V. The sweep ran on 2026-12-21 from 18:20 to 20:33 on commit "Wake-span test checks the reported figure..." (extracted core, schematic cells including the LO buffer with its wire estimates), eight runs at a time, some beside scratch runs. Every row that the loop bench feeds is met at every band except `loop_stability`: at bands 8, 9 and 10 the code changes twice in the 150 ns record. The supply stays between 0.3369 and 0.3925 V, the wake takes at most 85.8 ns, the spurs are at most -55.1 and -82.7 dBc, the drains peak at most at 1.262 V and `works` is 1 at every band.
+- **Band sweep (`make band-sweep`, case R2).** All 32 band codes at fast_cold with the window narrowed by 4.2 mV at each reference, to 0.3492 to 0.3908 V. The sweep ran on 2026-12-21 from 18:20 to 20:33 on commit "Wake-span test checks the reported figure..." (extracted core, schematic cells including the LO buffer with its wire estimates), eight runs at a time, some beside scratch runs. Every row that the loop bench feeds is met at every band except `loop_stability`: at bands 8, 9 and 10 the code changes twice in the 150 ns record. The supply stays between 0.3369 and 0.3925 V, the wake takes at most 85.8 ns, the spurs are at most -55.1 and -82.7 dBc, the drains peak at most at 1.262 V and `works` is 1 at every band.
 
 | band | wake-up (ns) | vlo min / max (V) | code | code changes | spur 610 / 1220 (dBc) | drain peak (V) | swing / vlo | works |
 |---|---|---|---|---|---|---|---|---|
