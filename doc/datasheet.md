@@ -234,7 +234,7 @@ The flow times the counter at a 5.83 ns clock, which is LO/16 at the highest LO 
 | `alarm` asserted at a code limit in the transistors | none | | | | never exercised in a transistor run. The logic bench drives the model's loop to both code limits (see Divider, core bias and counter) |
 | comparator decision 1 mV over the trip, rising input | no event at any corner, because the kickback shifts the trip by about 3 mV at the first edge. The falling decision takes 1.82 ns at slow_cold | under 2 ns at slow_cold (budget) | comparator bench, control notes and `make crossings` | schematic | not measured for a rising input |
 | comparator offset under mismatch at typical | no sigma is given. Five samples (ten instances) do not establish it, and twenty samples spread wider, with trip points from -7.4 to +3.5 mV about `vref` against -6.1 to -1.7 mV in the first five | sigma under 1.3 mV (budget) | `signoff sim signoff/agrilo.toml comparator --corner typical --samples 20` on commit 0058f88, 2026-12-22 (the trip points are read from each run's log, and signoff counts every run as failed on the rising decision measure), control notes | schematic | missed |
-| converter switch gates and boost nodes to ground with `vlo` at 0.386 to 0.393 V, the S2 gate (also across the off MC2) and the S3 gate and its boost node (also across the off MN3 and MC3) | S2 gate 1.36 to 1.38 V at the 1.0 V rail and 1.50 to 1.52 V at 1.2 V. S3 gate and boost node 1.26 to 1.30 V at 1.0 V and 1.55 V at 1.2 V | 1.32 V, the sg13_lv figure used for the drains | scratch copy of the converter bench with the cell nodes saved, commit 0058f88, 2026-12-22, converter notes (Open items) | schematic | not checked against the kit's reliability limits |
+| bootstrapped converter gates to ground, `vlo` 0.386 to 0.393 V | S2 gate (also across the off MC2) 1.36 to 1.38 V at the 1.0 V rail and 1.50 to 1.52 V at 1.2 V. S3 gate and boost node (also across the off MN3 and MC3) 1.26 to 1.30 V at 1.0 V and 1.55 V at 1.2 V | 1.32 V, the sg13_lv figure used for the drains | scratch copy of the converter bench with the cell nodes saved, commit 0058f88, 2026-12-22, converter notes (Open items) | schematic | not checked against the kit's reliability limits |
 | converter dead time at ff, 1.0 V, 85 C with bcs passives | 29.3 to 32.2 ps. The converter still regulates there (7.8 ohm at code 31) | 40 to 80 ps (budget) | `make crossings` | schematic | missed |
 | `vlo` under mismatch at slow_hot | none | 0.33 to 0.41 V | | | not run |
 | counter timing at the 1.0 V rail | the slow Liberty corner is characterised at 1.08 V | no negative slack | CI b0f01f5, flow | OpenROAD, sg13g2_stdcell | not shown. The 5 percent derate is not shown to cover the difference |

@@ -82,4 +82,4 @@ The first phase generator took its NOR feedback from the buffered phases and gav
 - The 4 f_sw ripple is 0.8 to 1.6 mV at code 31. Its effect on the LO lands at DC and 2 f0, and the loop bench has not yet measured the sidebands with four phases.
 - The overhead at code 31 rose from 8.42 to 10.64 mW at typical. At code 8 it is 3.15 mW, of which 0.56 mW is the two phase generators.
 - The half cell's switches have one finger each. In layout the m copies of a module should be merged into multi-finger devices with shared drains, which the schematic does not credit.
-- The bootstrapped switch gates sit above 1.32 V, the figure that the specification uses for the drains, in normal regulation. In a scratch copy of `benches/converter.sp` that also saved the cell nodes of module 3, with `vlo` at 0.386 to 0.393 V (code 31 into 40 ohm at slow_cold and slow_hot, code 8 into 45 ohm at typical and fast_cold, schematic, commit 0058f88, 2026-12-22), the S2 gate `g2`, which the off MC2 also holds from drain to gate, peaked at 1.36 to 1.38 V at the 1.0 V rail and at 1.50 to 1.52 V at 1.2 V. The S3 gate `g3` and its boost node `b3`, held by the off MN3 and MC3, peaked at 1.26 to 1.30 V and at 1.55 V. Each figure is to ground, the bulk of every NMOS here. No run has checked them against the kit's reliability limits.
+- In normal regulation the S2 gate sits above 1.32 V, the figure that the specification uses for the drains, at both rail ends, and the S3 gate and its boost node at the 1.2 V rail. In a scratch copy of `benches/converter.sp` that also saved the cell nodes of module 3, with `vlo` at 0.386 to 0.393 V (code 31 into 40 ohm at slow_cold and slow_hot, code 8 into 45 ohm at typical and fast_cold, schematic, commit 0058f88, 2026-12-22), the S2 gate `g2`, which the off MC2 also holds from drain to gate, peaked at 1.36 to 1.38 V at the 1.0 V rail and at 1.50 to 1.52 V at 1.2 V. The S3 gate `g3` and its boost node `b3`, held by the off MN3 and MC3, peaked at 1.26 to 1.30 V and at 1.55 V. Each figure is to ground, the bulk of every NMOS here. No run has checked them against the kit's reliability limits.
